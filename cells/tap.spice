@@ -1,0 +1,3 @@
+* tap: ties NWell to VDD and the substrate to VSS
+.subckt tap VDD VSS
+.ends

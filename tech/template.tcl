@@ -1,0 +1,64 @@
+# Isdor row template: every constant of the 3.36 um row, in microns
+
+namespace eval template {
+    # row and site
+    variable track_pitch 0.42
+    variable tracks 8
+    variable row_height 3.36
+    variable site_name isdor_site
+    variable site_width 0.48
+
+    # routing grid: horizontal tracks y = pitch * j, vertical columns at site centres
+    variable pin_track_first 1
+    variable pin_track_last 7
+    variable column_offset 0.24
+
+    # Via1 with its Metal1 enclosure (V1.a 0.19, M1 endcap 0.05, side 0.01)
+    variable landing_width 0.29
+    variable landing_height 0.21
+    variable metal1_space 0.18
+
+    # rails, Metal1, centred on the row edges
+    variable rail_width 0.26
+
+    # wells and implant
+    variable nwell_bottom 1.62
+    variable nwell_top 3.67
+    variable psd_bottom 1.62
+    variable psd_top 3.36
+
+    # device regions
+    variable ndiff_bottom 0.27
+    variable ndiff_top 1.31
+    variable pdiff_bottom 1.93
+    variable pdiff_top 3.09
+    variable poly_bottom 0.09
+    variable poly_top 3.27
+
+    # tap cell: n-tap clear of the band by pSD.d1, p-tap clear of the NWell by NW.f
+    variable tap_sites 3
+    variable ntap_bottom 1.86
+    variable ntap_top 3.02
+    variable ntap_psd_space 0.03
+    variable ptap_bottom 0.19
+    variable ptap_top 1.38
+    variable tap_pitch 20.0
+
+    # supplies
+    variable vdd_typical 1.2
+    variable vdd_slow 1.08
+
+    # Magic's internal grid for this kit, used in the .mag files
+    variable mag_units_per_um 200
+}
+
+proc template::track_y {j} {
+    variable track_pitch
+    return [expr {$track_pitch * $j}]
+}
+
+proc template::column_x {k} {
+    variable column_offset
+    variable site_width
+    return [expr {$column_offset + $site_width * $k}]
+}
