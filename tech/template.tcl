@@ -27,11 +27,11 @@ namespace eval template {
     variable psd_bottom 1.62
     variable psd_top 3.36
 
-    # device regions
+    # device regions; a PMOS gate needs pSD 0.30 past it (pSD.i), so PMOS stops 0.30 inside the row
     variable ndiff_bottom 0.27
     variable ndiff_top 1.31
     variable pdiff_bottom 1.93
-    variable pdiff_top 3.09
+    variable pdiff_top 3.06
     variable poly_bottom 0.09
     variable poly_top 3.27
 
