@@ -7,11 +7,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # every drawn cell
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 
-.PHONY: all views update signoff check-template test clean
+.PHONY: all setup views update signoff check-template test clean
 
 all: views
 
-views:
+setup:
+	@bash scripts/setup.sh
+
+views: setup
 	@mkdir -p build/gds build/lef build/cdl
 	CELLS="$(CELLS)" $(MAGIC) scripts/views.tcl < /dev/null > build/views.log 2>&1 || (cat build/views.log; exit 1)
 	tclsh scripts/site_lef.tcl build/lef/isdor_site.lef

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Installs the Debian packages that the build uses and checks for the machine's EDA tools
+set -euo pipefail
+
+packages="make tcl tcllib rsync patch"
+missing=""
+for package in $packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    export DEBIAN_FRONTEND=noninteractive
+    sudo=""
+    [ "$(id -u)" -eq 0 ] || sudo="sudo"
+    $sudo apt-get update -qq
+    $sudo apt-get install -y -qq $missing
+fi
+
+# Magic, Netgen, KLayout, ngspice and signoff come with the machine, not from a registry
+for tool in magic netgen klayout ngspice signoff tclsh; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+magicrc="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+[ -f "$magicrc" ] || { echo "setup: no IHP SG13G2 kit at $magicrc" >&2; exit 1; }
+echo 'package require tcltest' | tclsh >/dev/null || { echo "setup: tclsh has no tcltest" >&2; exit 1; }

@@ -1,0 +1,25 @@
+# Parts still to build
+
+These parts of the library are not built yet. Each has rows in `signoff/pending` until it lands, and each carries rules that a review of the plan added. The rules are written here so that the part is built with them.
+
+## Domino gates
+
+Every domino gate has a precharge PMOS on `CLK`, an NMOS evaluate stack with the foot at the bottom, a keeper PMOS whose gate `kg` is driven by a feedback inverter from `dyn`, and an output inverter. The schematic names every internal net (`dyn`, `kg`, `n1`, `n2` and so on), so that benches can probe and strike them in the extracted netlist.
+
+Charge sharing is checked on every gate with series inputs, `dom_and2_x1` and `dom_ao22_x1` included, and not only on the wide AND gates. The check starts with every inner node discharged, as a previous cycle leaves them when the upper inputs were off, and then raises the upper inputs while `CLK` is high. The limit is not the output inverter's switching point. A following domino gate with its other inputs enabling must keep its own output low, at both CI corners. A gate that fails gets a precharge device on the inner node next to `dyn`.
+
+## Characterisation
+
+Each data pin gets four constraints against `CLK`. A falling input must settle before `CLK` rises (setup) and must not fall before `CLK` falls (hold). A rising input must arrive early enough before `CLK` falls that `Y` still completes a full pulse (setup against the falling edge), and the matching hold keeps an input that rises for the next cycle from rising before `CLK` has fallen, since the evaluation still under way would take it. All four are found by bisection in our bench, and `signoff` simulates them again. Without the rising-data setup, a first-level output that reaches the second level just after `CLK` falls leaves the second output at 0, and OpenSTA, which follows the A to Y arc, finds no violation.
+
+## Routed block
+
+Block inputs change only while `CLK` is low. The SDC launches them from the falling clock edge with `set_input_delay -clock_fall`, min and max, so that setup is checked against the next rising edge and hold against the falling edge that launched them. The block's tests include one input that changes too early and one that changes too late, and each must fail timing.
+
+## Upset study
+
+For the `kg` strike, the input next to `dyn` is held at the noise voltage, the other inputs in its series path are held high and parallel branches are held off, so that the noise has a path to VSS while the keeper is off. A test removes the keeper and shows that `dyn` discharges under that noise.
+
+The study strikes three states: precharge hold, evaluate hold with the stack off, and evaluate with the stack conducting (`dyn` low, `Y` high). In the third state the pulses have the opposite polarity, and `Y` falling through VDD/2 within 2 ns counts as an upset. The least critical charge over all states is held to the target.
+
+Each missed critical-charge target becomes a row in `signoff/pending`, keyed by gate, node, state and corner. CI fails when the study finds a miss that has no row, so that no release is cut with an unmet upset margin.
