@@ -15,9 +15,9 @@ The committed LEF and CDL are compared with a fresh build on every sign-off run.
 
 ## Row template
 
-Rails are Metal1, 0.26 um wide, centred on the row edges, so a Via1 landing on track 1 or 7 keeps the 0.18 um Metal1 space. The NWell runs from y = 1.62 um to 3.67 um over the whole cell width and the pSD band from 1.62 um to the row edge. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. Signal pins are Metal1 shapes that hold a Via1 landing centred on a crossing of a horizontal track (y = 0.42 j, j = 1 to 7) and a site centre (x = 0.24 + 0.48 k).
+The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, and the band stops at the row edge. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds a Via1 landing centred on a crossing of a horizontal track and a site centre, clear of the rails. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
 
-The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its own pSD band, 0.34 um below the row edge, so that the band stays whole along the edge and two taps facing each other across the VDD rail, at any offset, keep the pSD and Activ spacings.
+The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its own pSD band, well below the row edge, so that the band stays whole along the edge. Two taps facing each other across the VDD rail, at any offset, then keep the pSD and Activ spacings.
 
 ## Cells
 
