@@ -35,7 +35,9 @@ check-template: views
 test: views
 	@status=0; \
 	signoff run signoff/isdor.toml || status=1; \
-	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; echo; \
+	echo; echo "signoff/pending:"; \
+	if [ -f signoff/pending ]; then grep -vE '^\s*(#|$$)' signoff/pending; else echo "signoff/pending is missing"; status=1; fi; \
+	echo; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 
