@@ -1,0 +1,166 @@
+Isdor cells against their nearest sg13g2_stdcell cells, FO4 stages in one run
+* Every cell under test has its own supply source. Drivers and loads share vdrv, and every
+* input edge comes from a kit inverter chain that is the same for both cells of a pair.
+
+.param half={vdd/2}
+.param slew_low={0.2*vdd}
+.param slew_high={0.8*vdd}
+
+* supplies
+Vdrv vdrv 0 {vdd}
+Vinv vinv 0 {vdd}
+Vkinv vkinv 0 {vdd}
+Vbuf vbuf 0 {vdd}
+Vkbuf vkbuf 0 {vdd}
+Vdom vdom 0 {vdd}
+Vkand vkand 0 {vdd}
+Vref vref 0 {vdd}
+
+* input waveforms, shaped by the chains below
+Vstatic s_static 0 pulse(0 {vdd} 1n 50p 50p 2n 20n)
+Vclock s_clock 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
+Vdata s_data 0 pulse(0 {vdd} 2n 50p 50p 0.95n 20n)
+Venable s_enable 0 pwl(0 {vdd} 4.5n {vdd} 4.55n 0)
+Vrefin s_ref 0 pulse(0 {vdd} 1n 50p 50p 2n 20n)
+
+* inv_x1 against sg13g2_inv_1
+Xinv_d1 inv_m s_static vdrv 0 sg13g2_inv_1
+Xinv_d2 inv_a inv_m vdrv 0 sg13g2_inv_1
+Xinv inv_a inv_y vinv 0 inv_x1
+Xinv_l1 inv_y inv_l1 vdrv 0 inv_x1
+Xinv_l2 inv_y inv_l2 vdrv 0 inv_x1
+Xinv_l3 inv_y inv_l3 vdrv 0 inv_x1
+Xinv_l4 inv_y inv_l4 vdrv 0 inv_x1
+
+Xkinv_d1 kinv_m s_static vdrv 0 sg13g2_inv_1
+Xkinv_d2 kinv_a kinv_m vdrv 0 sg13g2_inv_1
+Xkinv kinv_y kinv_a vkinv 0 sg13g2_inv_1
+Xkinv_l1 kinv_l1 kinv_y vdrv 0 sg13g2_inv_1
+Xkinv_l2 kinv_l2 kinv_y vdrv 0 sg13g2_inv_1
+Xkinv_l3 kinv_l3 kinv_y vdrv 0 sg13g2_inv_1
+Xkinv_l4 kinv_l4 kinv_y vdrv 0 sg13g2_inv_1
+
+* buf_x2 against sg13g2_buf_2
+Xbuf_d1 buf_m s_static vdrv 0 sg13g2_inv_1
+Xbuf_d2 buf_a buf_m vdrv 0 sg13g2_inv_1
+Xbuf buf_a buf_x vbuf 0 buf_x2
+Xbuf_l1 buf_x buf_l1 vdrv 0 buf_x2
+Xbuf_l2 buf_x buf_l2 vdrv 0 buf_x2
+Xbuf_l3 buf_x buf_l3 vdrv 0 buf_x2
+Xbuf_l4 buf_x buf_l4 vdrv 0 buf_x2
+
+Xkbuf_d1 kbuf_m s_static vdrv 0 sg13g2_inv_1
+Xkbuf_d2 kbuf_a kbuf_m vdrv 0 sg13g2_inv_1
+Xkbuf kbuf_x kbuf_a vkbuf 0 sg13g2_buf_2
+Xkbuf_l1 kbuf_l1 kbuf_x vdrv 0 sg13g2_buf_2
+Xkbuf_l2 kbuf_l2 kbuf_x vdrv 0 sg13g2_buf_2
+Xkbuf_l3 kbuf_l3 kbuf_x vdrv 0 sg13g2_buf_2
+Xkbuf_l4 kbuf_l4 kbuf_x vdrv 0 sg13g2_buf_2
+
+* dom_and2_x1 against sg13g2_and2_1
+* CLK rises at 1.5 ns with dyn precharged, A rises at 2 ns with B high, CLK falls at 3.5 ns.
+* B falls at 4.5 ns, so the next cycle, from 5.5 ns, is idle. The loads evaluate on a clock of
+* their own chain, so that the CLK probe carries only the charge of the cell under test.
+Xdom_c1 dom_cm s_clock vdrv 0 sg13g2_inv_1
+Xdom_c2 dom_clkd dom_cm vdrv 0 sg13g2_inv_1
+Vclkpin dom_clkd dom_clk 0
+Xdom_a1 dom_am s_data vdrv 0 sg13g2_inv_1
+Xdom_a2 dom_a dom_am vdrv 0 sg13g2_inv_1
+Xdom_b1 dom_bm s_enable vdrv 0 sg13g2_inv_1
+Xdom_b2 dom_b dom_bm vdrv 0 sg13g2_inv_1
+Xdom dom_clk dom_a dom_b dom_y vdom 0 dom_and2_x1
+Xdom_lc1 dom_lcm s_clock vdrv 0 sg13g2_inv_1
+Xdom_lc2 dom_lclk dom_lcm vdrv 0 sg13g2_inv_1
+Xdom_l1 dom_lclk dom_y vdrv dom_l1 vdrv 0 dom_and2_x1
+Xdom_l2 dom_lclk dom_y vdrv dom_l2 vdrv 0 dom_and2_x1
+Xdom_l3 dom_lclk dom_y vdrv dom_l3 vdrv 0 dom_and2_x1
+Xdom_l4 dom_lclk dom_y vdrv dom_l4 vdrv 0 dom_and2_x1
+
+Xkand_a1 kand_am s_data vdrv 0 sg13g2_inv_1
+Xkand_a2 kand_a kand_am vdrv 0 sg13g2_inv_1
+Xkand_b1 kand_bm s_enable vdrv 0 sg13g2_inv_1
+Xkand_b2 kand_b kand_bm vdrv 0 sg13g2_inv_1
+Xkand kand_x kand_a kand_b vkand 0 sg13g2_and2_1
+Xkand_l1 kand_l1 kand_x vdrv vdrv 0 sg13g2_and2_1
+Xkand_l2 kand_l2 kand_x vdrv vdrv 0 sg13g2_and2_1
+Xkand_l3 kand_l3 kand_x vdrv vdrv 0 sg13g2_and2_1
+Xkand_l4 kand_l4 kand_x vdrv vdrv 0 sg13g2_and2_1
+
+* kit reference: sg13g2_inv_1 at the Liberty point of 96.6 ps input slew and 23.4 fF
+* A kit inverter's rising edge is about a third slower than its falling edge at one load, so
+* each arc has a stage of its own, whose driving inverter is loaded to bring that arc's input
+* edge close to 96.6 ps (20 % to 80 %) at tt.
+Xrefr_d1 refr_m s_ref vdrv 0 sg13g2_inv_1
+Xrefr_d2 refr_a refr_m vdrv 0 sg13g2_inv_1
+Cref_rise_slew refr_a 0 27.4f
+Xrefr refr_y refr_a vref 0 sg13g2_inv_1
+Cref_rise_load refr_y 0 23.4f
+
+Xreff_d1 reff_m s_ref vdrv 0 sg13g2_inv_1
+Xreff_d2 reff_a reff_m vdrv 0 sg13g2_inv_1
+Cref_fall_slew reff_a 0 19.5f
+Xreff reff_y reff_a vref 0 sg13g2_inv_1
+Cref_fall_load reff_y 0 23.4f
+
+.control
+set num_threads=1
+.endc
+
+.tran 1p 9.5n 0 2p
+
+* inv_x1 pair: A rises near 1 ns and falls near 3 ns
+.meas tran inv_x1_fall trig v(inv_a) val=half rise=1 td=0.5n targ v(inv_y) val=half fall=1 td=0.5n
+.meas tran inv_x1_rise trig v(inv_a) val=half fall=1 td=0.5n targ v(inv_y) val=half rise=1 td=0.5n
+.meas tran kinv_fall trig v(kinv_a) val=half rise=1 td=0.5n targ v(kinv_y) val=half fall=1 td=0.5n
+.meas tran kinv_rise trig v(kinv_a) val=half fall=1 td=0.5n targ v(kinv_y) val=half rise=1 td=0.5n
+.meas tran inv_x1_charge integ i(Vinv) from=0.5n to=5n
+.meas tran kinv_charge integ i(Vkinv) from=0.5n to=5n
+.meas tran inv_x1_delay_ps param='max(inv_x1_fall, inv_x1_rise)*1e12'
+.meas tran sg13g2_inv_1_delay_ps param='max(kinv_fall, kinv_rise)*1e12'
+.meas tran inv_x1_energy_fj param='-vdd*inv_x1_charge*1e15'
+.meas tran sg13g2_inv_1_energy_fj param='-vdd*kinv_charge*1e15'
+.meas tran inv_x1_delay_ratio param='inv_x1_delay_ps/sg13g2_inv_1_delay_ps'
+.meas tran inv_x1_energy_ratio param='inv_x1_energy_fj/sg13g2_inv_1_energy_fj'
+
+* buf_x2 pair
+.meas tran buf_x2_rise trig v(buf_a) val=half rise=1 td=0.5n targ v(buf_x) val=half rise=1 td=0.5n
+.meas tran buf_x2_fall trig v(buf_a) val=half fall=1 td=0.5n targ v(buf_x) val=half fall=1 td=0.5n
+.meas tran kbuf_rise trig v(kbuf_a) val=half rise=1 td=0.5n targ v(kbuf_x) val=half rise=1 td=0.5n
+.meas tran kbuf_fall trig v(kbuf_a) val=half fall=1 td=0.5n targ v(kbuf_x) val=half fall=1 td=0.5n
+.meas tran buf_x2_charge integ i(Vbuf) from=0.5n to=5n
+.meas tran kbuf_charge integ i(Vkbuf) from=0.5n to=5n
+.meas tran buf_x2_delay_ps param='max(buf_x2_rise, buf_x2_fall)*1e12'
+.meas tran sg13g2_buf_2_delay_ps param='max(kbuf_rise, kbuf_fall)*1e12'
+.meas tran buf_x2_energy_fj param='-vdd*buf_x2_charge*1e15'
+.meas tran sg13g2_buf_2_energy_fj param='-vdd*kbuf_charge*1e15'
+.meas tran buf_x2_delay_ratio param='buf_x2_delay_ps/sg13g2_buf_2_delay_ps'
+.meas tran buf_x2_energy_ratio param='buf_x2_energy_fj/sg13g2_buf_2_energy_fj'
+
+* dom_and2_x1 pair: evaluate edge of ours, worse edge of the kit's
+.meas tran dom_eval trig v(dom_a) val=half rise=1 td=1.75n targ v(dom_y) val=half rise=1 td=1.75n
+.meas tran kand_rise trig v(kand_a) val=half rise=1 td=1.75n targ v(kand_x) val=half rise=1 td=1.75n
+.meas tran kand_fall trig v(kand_a) val=half fall=1 td=1.75n targ v(kand_x) val=half fall=1 td=1.75n
+.meas tran dom_charge integ i(Vdom) from=1.75n to=4.25n
+.meas tran kand_charge integ i(Vkand) from=1.75n to=4.25n
+.meas tran dom_and2_x1_delay_ps param='dom_eval*1e12'
+.meas tran sg13g2_and2_1_delay_ps param='max(kand_rise, kand_fall)*1e12'
+.meas tran dom_and2_x1_energy_fj param='-vdd*dom_charge*1e15'
+.meas tran sg13g2_and2_1_energy_fj param='-vdd*kand_charge*1e15'
+.meas tran dom_and2_x1_delay_ratio param='dom_and2_x1_delay_ps/sg13g2_and2_1_delay_ps'
+
+* clock energy over the idle cycle from 5.25 ns, CLK rising at 5.5 ns
+.meas tran dom_idle_charge integ i(Vdom) from=5.25n to=9.25n
+.meas tran dom_clock_charge integ i(Vclkpin) from=5.25n to=7n
+.meas tran dom_and2_x1_clock_energy_fj param='(vdd*dom_clock_charge-vdd*dom_idle_charge)*1e15'
+
+* kit reference stages, each slew named by the output edge of its arc
+.meas tran ref_rise trig v(refr_a) val=half fall=1 td=0.5n targ v(refr_y) val=half rise=1 td=0.5n
+.meas tran ref_fall trig v(reff_a) val=half rise=1 td=0.5n targ v(reff_y) val=half fall=1 td=0.5n
+.meas tran ref_slew_rise trig v(refr_a) val=slew_high fall=1 td=0.5n targ v(refr_a) val=slew_low fall=1 td=0.5n
+.meas tran ref_slew_fall trig v(reff_a) val=slew_low rise=1 td=0.5n targ v(reff_a) val=slew_high rise=1 td=0.5n
+.meas tran ref_inv_rise_ps param='ref_rise*1e12'
+.meas tran ref_inv_fall_ps param='ref_fall*1e12'
+.meas tran ref_inv_slew_rise_ps param='ref_slew_rise*1e12'
+.meas tran ref_inv_slew_fall_ps param='ref_slew_fall*1e12'
+
+.end

@@ -1,0 +1,41 @@
+dom_and2_x1 charge sharing into a following domino gate
+
+.options num_threads=1
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* Cycle 1 evaluates with A low and B high, which leaves n1 and n2 discharged.
+* B falls in the precharge after it, and A rises in the middle of cycle 2 while B still cuts the stack.
+Vclk clk_src 0 pwl(0 0 1n 0 1.5n {vdd} 3n {vdd} 3.5n 0 5n 0 5.5n {vdd} 9n {vdd} 9.5n 0)
+Va a_src 0 pwl(0 0 6n 0 6.5n {vdd} 9.5n {vdd} 10n 0)
+Vb b_src 0 pwl(0 {vdd} 3.5n {vdd} 4n 0)
+
+* edge shaping
+Xclk1 clk_n clk_src vdd vss sg13g2_inv_1
+Xclk2 clk clk_n vdd vss sg13g2_inv_1
+Xclk3 clk_load clk_n vdd vss sg13g2_inv_1
+Xa1 a_n a_src vdd vss sg13g2_inv_1
+Xa2 a a_n vdd vss sg13g2_inv_1
+Xb1 b_n b_src vdd vss sg13g2_inv_1
+Xb2 b b_n vdd vss sg13g2_inv_1
+
+* gate under test and the following gate
+Xdut clk a b y vdd vss dom_and2_x1
+Xnext clk y vdd y_next vdd vss dom_and2_x1
+
+* fanout of the following gate
+Xload1 clk_load y_next vss y_load1 vdd vss dom_and2_x1
+Xload2 clk_load y_next vss y_load2 vdd vss dom_and2_x1
+Xload3 clk_load y_next vss y_load3 vdd vss dom_and2_x1
+
+.tran 2p 10.5n
+
+* Cycle 2, from the start of the CLK source's rise to the start of its fall. The driver
+* delay keeps CLK low at the start and high at the end of this window.
+.meas tran dom_and2_x1_next_y_frac max par('v(y_next)/vdd') from=5n to=9n
+.meas tran dom_and2_x1_dyn_min_frac min par('v(xdut.dyn)/vdd') from=5n to=9n
+.meas tran dom_and2_x1_y_peak_frac max par('v(y)/vdd') from=5n to=9n
+
+.end
