@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding of the two reviews of the library plan to the fix that was made and to the test or run that covers it. A row whose test belongs to a part that is not built yet names that part, and the part has a row in ``signoff/pending``.
+These tables follow every finding of the reviews of the library plan, and of the measurements taken with them, to the fix that was made and to the test or run that covers it. A row whose test belongs to a part that is not built yet names that part, and the part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -98,3 +98,123 @@ The second review found six cases by reading the plan. Each part that they touch
      - A gate that misses its critical-charge target is only printed, so the pending list can empty and a release be cut with an unmet margin.
      - Each missed target is a row in ``signoff/pending`` by gate, node, state and corner, and CI fails on a miss with no row.
      - Upset study part.
+
+Review of the changes after the static cells
+--------------------------------------------
+
+The plan changed after the static cells were measured, and this review read the changes against the requirements. OpenSTA with a toy domino Liberty found the falling-edge input launch sound, with setup checked against the next rising edge and hold against the launching edge, and a late and an early input each failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - In ``dom_and2_x1`` with A = B = 1, once ``dyn`` has discharged, ``A`` falling at any time before ``CLK`` falls leaves ``Y`` at 1.20 V (schematic run at tt). A hold of falling data against the falling edge has no failure to find, and the ``arcs`` check, which makes every hold 30 % short, would fail on every data pin.
+     - high
+     - The second constraint is a hold against the rising edge, so an input that is high when ``CLK`` rises stays high until ``dyn`` has discharged. The block's early case is an input that rises before the falling edge that launches it.
+     - Comes with the characterisation part (the ``arcs`` check on all four constraints, and our transient on each side of the rising-data setup) and the routed block part (its early and late timing cases).
+   * - D2
+     - PMOS diffusion 0.1 um from a cell's side, next to a mirrored copy, leaves two diffusions 0.20 um apart, under Act.b (0.21 um).
+     - high
+     - Diffusion keeps at least 0.105 um (half of Act.b) from a cell's side.
+     - The abutment check of ``signoff run``, which puts every pair of drawn row cells side by side in every flip. The template test only keeps diffusion inside the cell, and the 0.105 um rule with a case 5 nm past is not in it yet.
+   * - D3
+     - The ``dom_and2_x1`` delay limit of 0.85 came from a schematic run with no junction or wiring capacitance, and the same sizing gave 0.95 with estimated junction and wiring capacitance. A locked limit can never be eased, and the release rows were to be written only after their cells were drawn.
+     - medium
+     - The locked limits rest on a probe with estimated parasitics and leave headroom (AND2 1.0, AND3 0.95, AND4 0.9, OR2 0.95, OR4 0.65, AO22 0.85, static cells 1.05). The aims are stretch rows, and every row, release cells included, is in the specification from the start.
+     - The ``spec`` check of ``signoff run`` on the ``kit`` bench at tt and ss, where ``dom_and2_x1`` gave 0.897 and 0.901. The ``run-reference-typical`` test of ``tests/kit.test`` holds the bench's ``sg13g2_inv_1`` to the kit's typical Liberty at one table point within 3 %, with a swapped edge and a doubled delay as failing cases.
+   * - D4
+     - In the third upset state ``Y`` also falls at every precharge, so if ``CLK`` falls within 2 ns of the strike, every charge reads as an upset and the search returns 0.1 fC.
+     - medium
+     - ``CLK`` stays high for 2 ns plus the ``CLK`` to ``Y`` delay after the strike, and a run with zero charge must show no upset in every state.
+     - Comes with the upset study part: its zero-charge runs, printed with the results.
+
+Measurements taken with that review
+-----------------------------------
+
+These faults were found by measurement alongside the same review, not by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - The first ``inv_x1`` was 1.42 times slower than ``sg13g2_inv_1`` in an extracted FO4 stage and drew 1.40 times the supply charge, because ``A`` and ``Y`` ran as full-height Metal1 stripes 0.19 um apart (0.61 fF of coupling against 0.07 fF).
+     - high
+     - An input pin is only as long as its access needs, every signal pin holds at least two Via1 landings, and long parallel stripes of an input and the output are avoided.
+     - The ``kit`` rows for ``inv_x1`` and ``buf_x2`` in ``signoff run``, which ``inv_x1`` still misses (1.33 in delay, 1.43 in energy) because its ``A`` and ``Y`` still run full height, 0.19 um apart. ``dom_and2_x1`` is drawn to the pin rules. The template test asks for one legal landing per pin, and the count of two is not in it yet.
+   * - M2
+     - A block row that starts with ``inv_x1`` or ``buf_x2`` broke NW.c six times and pSD.b once at 73 % utilisation, because PMOS diffusion sits close to the side and the NWell ends there.
+     - high
+     - Every row begins and ends with ``fill1`` as its end cell, and the sign-off configuration names it as the library's end cap.
+     - ``fill1`` is named as the end cap (``endcap`` in ``signoff/isdor.toml``). The ``routed`` check at high utilisation comes with the routed block part.
+   * - M3
+     - An extracted ``sg13g2_inv_1`` driven by a straight ramp of 96.6 ps (20 % to 80 %) into 23.4 fF was 9 to 13 % faster than the kit's own Liberty at tt and ss, and within 1 % when a kit inverter loaded to the same slew drove it. Tables made with straight ramps would look about 10 % better than the kit's in the datasheet comparison.
+     - medium
+     - Input edges are shaped like a gate's output. They come from the rising and falling ``normalized_driver_waveform`` tables of N1, not from a ``[models] waveform`` key.
+     - Comes with the characterisation part: ``sg13g2_inv_1`` on both edges at one table point per corner, within 3 % of the kit's Liberty.
+   * - M4
+     - The clock energy of a domino gate, taken from the cell's own supply over an idle cycle, came out 0.0 fJ on schematic stand-ins, while the gate driving ``CLK`` spent about 3.7 fJ per cycle at tt.
+     - low
+     - The clock energy is the cell's own supply energy plus VDD times the charge into ``CLK``, as in N3.
+     - The ``kit`` bench prints the clock energy of ``dom_and2_x1`` (3.13 fJ at tt), and the ``run-clock-energy`` test of ``tests/kit.test`` holds it within 25 % of the ``CLK`` pin capacitance times VDD squared, the capacitance coming from a slow-ramp run of its own (2.22 fF, 3.20 fJ).
+   * - M5
+     - Of 24 single-edit mutants of the four drawn cells (a fixed seed, run through ``make test``), 17 were killed. Six survivors each lost one of two Cont cuts from a source, drain or tap terminal, two of them by shrinking a cut below the 0.16 um square that Magic writes, and one was equivalent (poly grown inside a device).
+     - medium
+     - Every contacted terminal wide enough for two Cont cuts holds at least two.
+     - No test holds this yet. The two-cut rule, with a terminal one cut short, is not in the template test yet, and LVS finds the same nets without the second cut.
+   * - M6
+     - On a schematic stand-in of ``dom_and2_x1``, the ``kg`` strike with ``A`` at 0.3 V (tt) or 0.27 V (ss) read above 200 fC, because the stack leaked too little to move ``dyn`` (14 mV) while the keeper was off. The study would report no figure for ``kg``.
+     - medium
+     - The noise voltage lies between the level where the keeper-off gate first loses ``dyn`` (about 0.5 V on the stand-in at tt) and the level where the keeper itself gives way, and both levels are printed. N4 sets one value per CI corner.
+     - Comes with the upset study part: the two levels per corner and the run with the keeper removed.
+
+Review of the changes after the second probes
+---------------------------------------------
+
+The plan changed again after those measurements, and this review read the changes with the requirements and the handling of input waveforms in ``signoff``, and ran schematic ngspice cases. The two-cut rule of M5 held, because two cuts need 0.64 um of diffusion against 1.04 um and 1.13 um of device band, and the inverter critical charges came within 4 % of a schematic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N1
+     - The ``[models] waveform`` key of ``signoff`` holds one rising shape for every pin, edge, slew and corner. With the tt rising kit-inverter edge used that way, ``sg13g2_inv_1`` missed its Liberty by +4.5 % at ss on the falling input, and every other single measured edge missed by more than 3 % somewhere (-3.5 %, +4.1 %, -3.9 %).
+     - high
+     - The ``[models] waveform`` key is left out. Each corner's Liberty holds rising and falling ``normalized_driver_waveform`` tables, one row per grid slew, named on every input pin. ``signoff`` drives them when the key is absent, and the characteriser drives its own sources from them.
+     - Comes with the characterisation part: ``sg13g2_inv_1`` on both edges at tt and ss, within 3 % of the kit's Liberty.
+   * - N2
+     - A measured kit-inverter edge dips to -0.98 % of the swing and has 429 non-increasing samples in 2004, so ``signoff`` refuses it as a waveform and the ``arcs`` check fails for every cell.
+     - medium
+     - Each row is reduced to a strictly increasing table from share 0 to share 1.
+     - Comes with the characterisation part: a unit test that feeds a raw dipping edge and must get a monotonic row or a failure.
+   * - N3
+     - The clock energy taken from the supply of the ``CLK`` driver was 6.28 fJ at tt, of which 2.73 fJ was the driver's own, 1.77 times the pin's share, so the hand check against C times VDD squared would fail.
+     - medium
+     - The clock energy is the cell's own supply energy plus VDD times the charge into ``CLK``.
+     - The ``run-clock-energy`` test of ``tests/kit.test``, as for M4. The bench counts the cell's own supply and VDD times the charge into ``CLK`` on its rising edge, never the driver's supply.
+   * - N4
+     - On a stand-in, the noise window of the ``kg`` strike was 0.425 to 0.576 V at tt and 0.418 to 0.524 V at ss, so 0.55 V, inside the tt window, upsets the gate at ss with no strike.
+     - medium
+     - The template holds one noise voltage per CI corner, inside the overlap of every gate's window at that corner for both keeper sizings. The study prints the windows and fails when a value lies outside one or an overlap is empty.
+     - Comes with the upset study part: the windows and the zero-charge runs at both corners.
+   * - N5
+     - The kit ships no Liberty at sf or fs, so the ``sg13g2_inv_1`` cross-check at one table point per corner cannot run under ``make corners``.
+     - low
+     - The cross-check runs at tt and ss in CI and at ff under ``make corners``, and sf and fs are written down as not compared.
+     - Comes with the characterisation and corners parts: the output of ``make corners``.

@@ -27,8 +27,23 @@ The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its
 | `buf_x2` | X = A | 5 | 8.064 | `sg13g2_buf_2` | 9.072 |
 | `tap` | ties NWell to VDD and substrate to VSS | 3 | 4.838 | none | |
 | `fill1` | rails and wells | 1 | 1.613 | `sg13g2_fill_1` | 1.814 |
+| `dom_and2_x1` | Y = CLK & A & B, footed domino | 8 | 12.902 | `sg13g2_and2_1` | 9.072 |
 
-Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The domino cells, tie cells and `fill2` are not drawn yet. They stand in `signoff/pending` with every other item that is not met.
+Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The other domino cells, the tie cells and `fill2` are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures.
+
+Every row begins and ends with `fill1`. The sign-off configuration names it as the library's end cap (`endcap = "fill1"`), and with that key the abutment check of `signoff run` closes the rows it assembles with `fill1` (its 12 rows grow from 19.2 to 23.52 um), as the rows of a block are closed. Without it, a row that begins with a logic cell breaks NW.c and pSD.b at its end, because diffusion may sit 0.105 um from a cell's side and the NWell stops at the side.
+
+## Benches
+
+The sign-off configuration holds three benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit` and `sharing`, whose figures the locked specification bounds. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
+
+| Bench | Deck | What it measures |
+|---|---|---|
+| `kit` | `benches/kit.sp` | each cell against its nearest `sg13g2_stdcell` cell in an FO4 stage, delay and energy, and the clock energy of the domino cells |
+| `sharing` | `benches/sharing.sp` | charge sharing of each series domino gate, as the rise of a following gate's output |
+| `keeper` | `benches/keeper.sp` | the evaluate delay of `dom_and2_x1` against its keeper with the slowest input edge of the table |
+
+The `kit` bench also runs a reference `sg13g2_inv_1` at one point of the kit's own Liberty, and `tests/kit.test` holds that delay to the kit's typical and slow Liberty within 3 %, and the domino clock energy to the `CLK` pin capacitance times the supply voltage squared. The layout faults of `dom_and2_x1` are patches under `tests/faults/`, which the command plants one at a time.
 
 ## Tools
 
@@ -41,6 +56,6 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 On a fresh machine, these two commands do all the set-up:
 
     make          # builds every view of every drawn cell
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the template tests, and prints signoff/pending
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the template and kit tests, and prints signoff/pending
 
 `make test` fails when the sign-off fails or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.
