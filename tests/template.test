@@ -118,7 +118,7 @@ proc failed_checks {failures} {
 
 proc landing_counts {mag_path} {
     set result {}
-    dict for {pin landings} [template_check::pin_landings [template_check::read_mag $mag_path]] {
+    dict for {pin landings} [template_check::pin_landings [magfile::read_mag $mag_path]] {
         lappend result $pin [llength $landings]
     }
     return $result
@@ -185,7 +185,7 @@ proc gds_real8 {value} {
 }
 
 proc gds_record {name {values {}}} {
-    foreach {number record datatype} $template_check::gds_records {
+    foreach {number record datatype} $gdsfile::gds_records {
         if {$record eq $name} {
             break
         }
@@ -337,11 +337,11 @@ test landings-saved-by-magic {metal1 saved around contacts gives the same landin
 } -result {A 12 Y 12}
 
 test pins-names-pin {a pin with no landing is named} -body {
-    template_check::pins [template_check::read_mag [file join $cases inv_x1_pin_narrow_past.mag]]
+    template_check::pins [magfile::read_mag [file join $cases inv_x1_pin_narrow_past.mag]]
 } -result {{pin A has no legal Via1 landing}}
 
 test mag-reader-fields {the reader gives canonical types, microns, labels and strings} -body {
-    set mag [template_check::read_mag [file join $cases inv_x1_saved_by_magic.mag]]
+    set mag [magfile::read_mag [file join $cases inv_x1_saved_by_magic.mag]]
     set label [lindex [dict get $mag labels] 0]
     list [lsort [dict keys [dict get $mag rects]]] \
         [template_check::polygon_nm [lindex [dict get $mag rects polycont] 0]] \
@@ -351,7 +351,7 @@ test mag-reader-fields {the reader gives canonical types, microns, labels and st
 } -result {{metal1 ndiff ndiffc nmos nwell pdiff pdiffc pmos poly polycont} {1120 1470 1280 1630} A metal1 1 signal input {0 0 288 672} {0 324 288 672}}
 
 test mag-reader-empty-hint {the empty hint line that Magic 8.3.629 saves reads as an empty string} -body {
-    dict get [template_check::read_mag [file join $cases inv_x1_psd_hint_empty.mag]] strings MASKHINTS_PSD
+    dict get [magfile::read_mag [file join $cases inv_x1_psd_hint_empty.mag]] strings MASKHINTS_PSD
 } -result {}
 
 # ---------------------------------------------------------------- GDS checks, worst value first and last
@@ -403,13 +403,13 @@ test gds-order-clean {the same polygons without the offender pass} -body {
 # ---------------------------------------------------------------- missing and garbled inputs
 
 test mag-missing {a missing .mag is an error} -body {
-    template_check::read_mag [file join $cases no_such_cell.mag]
+    magfile::read_mag [file join $cases no_such_cell.mag]
 } -returnCodes error -match glob -result {*is missing}
 
 foreach path [lsort [glob -directory $cases bad_*.mag]] {
     set name [file rootname [file tail $path]]
     test mag-$name "garbled layout $name is an error" -body {
-        template_check::read_mag $path
+        magfile::read_mag $path
     } -returnCodes error -match glob -result "$path*"
 }
 
@@ -426,7 +426,7 @@ test cell-mag-unknown-section {the whole check stops on an unknown section} -bod
 } -returnCodes error -match glob -result {*unknown section "nwel"}
 
 test gds-reads-records {boundaries and boxes read in microns, text ignored} -body {
-    set gds [template_check::read_gds [gds_file plain.gds [list $boundary $box $text]]]
+    set gds [gdsfile::read_gds [gds_file plain.gds [list $boundary $box $text]]]
     set layers {}
     dict for {layer polygons} [dict get $gds layers] {
         foreach polygon $polygons {
@@ -437,7 +437,7 @@ test gds-reads-records {boundaries and boxes read in microns, text ignored} -bod
 } -result {cell0 1000 {8/0 {0 0 1000 0 1000 2000 0 2000} 14/0 {0 0 500 0 500 500 0 500}}}
 
 test gds-missing {a missing GDS is an error} -body {
-    template_check::read_gds [file join $run_folder no_such_cell.gds]
+    gdsfile::read_gds [file join $run_folder no_such_cell.gds]
 } -returnCodes error -match glob -result {*is missing}
 
 test cell-gds-missing {the whole check stops on a missing GDS} -body {
@@ -445,7 +445,7 @@ test cell-gds-missing {the whole check stops on a missing GDS} -body {
 } -returnCodes error -match glob -result {*is missing}
 
 test gds-empty {an empty GDS is an error} -body {
-    template_check::read_gds [write_binary empty.gds ""]
+    gdsfile::read_gds [write_binary empty.gds ""]
 } -returnCodes error -match glob -result {*empty*}
 
 test gds-truncated-everywhere {a Magic GDS cut at any length is an error} -body {
@@ -453,7 +453,7 @@ test gds-truncated-everywhere {a Magic GDS cut at any length is an error} -body 
     set passed {}
     for {set length 1} {$length < [string length $data]} {incr length 3} {
         set path [write_binary truncated.gds [string range $data 0 $length-1]]
-        if {![catch {template_check::read_gds $path}]} {
+        if {![catch {gdsfile::read_gds $path}]} {
             lappend passed $length
         }
     }
@@ -479,62 +479,62 @@ test gds-garbage-bytes {random bytes are an error} -body {
     for {set i 0} {$i < 400} {incr i} {
         append data [binary format c [expr {int(rand() * 256)}]]
     }
-    template_check::read_gds [write_binary random.gds $data]
+    gdsfile::read_gds [write_binary random.gds $data]
 } -returnCodes error -result * -match glob
 
 test gds-odd-length {a record of odd length is an error} -body {
     set data [read_binary [case_gds inv_x1_ndiff_top_at]]
     set path [write_binary odd.gds [binary format Scc 7 0 2][string range $data 4 end]]
-    template_check::read_gds $path
+    gdsfile::read_gds $path
 } -returnCodes error -match glob -result {*bad record length 7*}
 
 test gds-wrong-datatype {a record with the wrong data type is an error} -body {
     set data [read_binary [case_gds inv_x1_ndiff_top_at]]
     set path [write_binary datatype.gds [binary format Scc 6 0 3][string range $data 4 end]]
-    template_check::read_gds $path
+    gdsfile::read_gds $path
 } -returnCodes error -match glob -result {*HEADER record at byte 0 has data type 3*}
 
 test gds-data-after-endlib {bytes after ENDLIB other than padding are an error} -body {
     set data [read_binary [case_gds inv_x1_ndiff_top_at]]
-    template_check::read_gds [write_binary after.gds $data[gds_record ENDLIB]]
+    gdsfile::read_gds [write_binary after.gds $data[gds_record ENDLIB]]
 } -returnCodes error -match glob -result {*data after ENDLIB*}
 
 test gds-padding-after-endlib {zero padding after ENDLIB is accepted} -body {
     set data [read_binary [case_gds inv_x1_ndiff_top_at]]
-    set gds [template_check::read_gds [write_binary padded.gds $data[binary format x64]]]
+    set gds [gdsfile::read_gds [write_binary padded.gds $data[binary format x64]]]
     dict get $gds structure
 } -result inv_x1_ndiff_top_at
 
 test gds-sref {an SREF is refused, not ignored} -body {
-    template_check::read_gds [gds_file sref.gds [list $boundary {SREF {} SNAME other XY {0 0} ENDEL {}}]]
+    gdsfile::read_gds [gds_file sref.gds [list $boundary {SREF {} SNAME other XY {0 0} ENDEL {}}]]
 } -returnCodes error -match glob -result {*SREF element*flat*}
 
 test gds-aref {an AREF is refused, not ignored} -body {
-    template_check::read_gds [gds_file aref.gds [list {AREF {} SNAME other COLROW {2 2} XY {0 0 10 0 0 10} ENDEL {}}]]
+    gdsfile::read_gds [gds_file aref.gds [list {AREF {} SNAME other COLROW {2 2} XY {0 0 10 0 0 10} ENDEL {}}]]
 } -returnCodes error -match glob -result {*AREF element*flat*}
 
 test gds-path {a PATH is refused} -body {
-    template_check::read_gds [gds_file path.gds [list {PATH {} LAYER 8 DATATYPE 0 WIDTH 100 XY {0 0 1000 0} ENDEL {}}]]
+    gdsfile::read_gds [gds_file path.gds [list {PATH {} LAYER 8 DATATYPE 0 WIDTH 100 XY {0 0 1000 0} ENDEL {}}]]
 } -returnCodes error -match glob -result {*PATH element*}
 
 test gds-open-boundary {a boundary that does not close is an error} -body {
-    template_check::read_gds [gds_file open.gds [list {BOUNDARY {} LAYER 8 DATATYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 1} ENDEL {}}]]
+    gdsfile::read_gds [gds_file open.gds [list {BOUNDARY {} LAYER 8 DATATYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 1} ENDEL {}}]]
 } -returnCodes error -match glob -result {*not closed*}
 
 test gds-boundary-without-layer {a boundary without LAYER is an error} -body {
-    template_check::read_gds [gds_file nolayer.gds [list {BOUNDARY {} DATATYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 0} ENDEL {}}]]
+    gdsfile::read_gds [gds_file nolayer.gds [list {BOUNDARY {} DATATYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 0} ENDEL {}}]]
 } -returnCodes error -match glob -result {*no LAYER record*}
 
 test gds-record-out-of-place {a library record inside a structure is an error} -body {
-    template_check::read_gds [gds_file units.gds [list $boundary {UNITS {0.001 1e-9}}]]
+    gdsfile::read_gds [gds_file units.gds [list $boundary {UNITS {0.001 1e-9}}]]
 } -returnCodes error -match glob -result {*UNITS record out of place*}
 
 test gds-record-in-wrong-element {a text record in a boundary is an error} -body {
-    template_check::read_gds [gds_file texttype.gds [list {BOUNDARY {} LAYER 8 TEXTTYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 0} ENDEL {}}]]
+    gdsfile::read_gds [gds_file texttype.gds [list {BOUNDARY {} LAYER 8 TEXTTYPE 0 XY {0 0 1000 0 1000 2000 0 2000 0 0} ENDEL {}}]]
 } -returnCodes error -match glob -result {*TEXTTYPE record in a BOUNDARY element*}
 
 test gds-two-structures {a GDS of two structures is refused} -body {
-    template_check::read_gds [gds_file two.gds [list $boundary] 2]
+    gdsfile::read_gds [gds_file two.gds [list $boundary] 2]
 } -returnCodes error -match glob -result {*holds 2 structures*}
 
 cleanupTests
