@@ -5,49 +5,45 @@ timestamp 0
 << nwell >>
 rect 0 324 288 734
 << pmos >>
-rect 92 386 118 610
+rect 89 388 115 612
 << nmos >>
-rect 92 54 118 202
+rect 89 54 115 202
 << ndiff >>
-rect 24 54 92 202
-rect 118 54 186 202
+rect 21 54 89 202
+rect 115 54 183 202
 << pdiff >>
-rect 24 386 92 610
-rect 118 386 186 610
+rect 21 388 89 612
+rect 115 388 183 612
 << ndc >>
-rect 38 72 70 104
-rect 38 140 70 172
-rect 140 72 172 104
-rect 140 140 172 172
+rect 35 78 67 110
+rect 35 150 67 182
+rect 137 78 169 110
+rect 137 150 169 182
 << pdc >>
-rect 38 404 70 436
-rect 38 472 70 504
-rect 38 540 70 572
-rect 140 404 172 436
-rect 140 472 172 504
-rect 140 540 172 572
+rect 35 410 67 442
+rect 35 486 67 518
+rect 35 562 67 594
+rect 137 410 169 442
+rect 137 486 169 518
+rect 137 562 169 594
 << poly >>
-rect 92 18 118 54
-rect 92 202 118 386
-rect 92 610 118 646
-rect 118 280 210 340
-rect 210 280 270 294
-rect 210 326 270 340
-rect 210 294 224 326
-rect 256 294 270 326
+rect 89 18 115 54
+rect 89 202 115 388
+rect 89 612 115 648
+rect 115 276 270 336
 << pc >>
-rect 224 294 256 326
+rect 224 290 256 322
 << metal1 >>
 rect 0 -26 288 26
 rect 0 646 288 698
-rect 34 26 74 182
-rect 34 394 74 646
-rect 115 62 173 610
-rect 211 62 269 610
+rect 137 26 169 192
+rect 137 400 169 646
+rect 27 68 69 604
+rect 219 223 261 365
 << labels >>
-flabel metal1 211 62 269 610 0 FreeSans 80 0 0 0 A
+flabel metal1 219 223 261 365 0 FreeSans 80 0 0 0 A
 port 1 nsew signal input
-flabel metal1 115 62 173 610 0 FreeSans 80 0 0 0 Y
+flabel metal1 27 68 69 604 0 FreeSans 80 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 0 646 288 698 0 FreeSans 80 0 0 0 VDD
 port 3 nsew power bidirectional

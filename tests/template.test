@@ -305,10 +305,10 @@ foreach path $drawn {
     } -result {}
 }
 
-# Counted by hand from cells/inv_x1.mag: each pin is one rect at y 0.31..3.05 on one column, exactly as wide as a flat landing, so the flat landing fits on all 7 tracks and the upright one only on tracks 2 to 6.
+# Counted by hand from cells/inv_x1.mag: each pin is one rect exactly as wide as an upright landing (0.21 um), so no flat landing fits. A spans y 1.115..1.825 on column 1.20, which holds the upright landings of tracks 3 and 4 exactly. Y spans y 0.34..3.02 on column 0.24, which holds tracks 2 to 6; track 1 would reach down to 0.275 and track 7 up to 3.085.
 test landings-inv_x1-by-hand {legal landings of inv_x1 pins A and Y} -body {
     landing_counts [file join $root cells inv_x1.mag]
-} -result {A 12 Y 12}
+} -result {A 2 Y 5}
 
 # ---------------------------------------------------------------- cases past and at each limit
 
