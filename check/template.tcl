@@ -14,6 +14,10 @@ namespace eval template_check {
     variable poly_types {poly polycont nmos pmos}
     variable ntap_types {nsubdiff nsubdiffcont ntapdiff ntapdiffcont}
     variable ptap_types {psubdiff psubdiffcont ptapdiff ptapdiffcont}
+    variable gate_types {nmos pmos}
+    variable diffusion_contact_types {
+        ndiffc pdiffc nsubdiffcont psubdiffcont ntapdiffcont ptapdiffcont
+    }
     variable metal1_types {
         metal1 rmetal1 via1 ndiffc pdiffc polycont
         nsubdiffcont psubdiffcont ntapdiffcont ptapdiffcont
@@ -22,6 +26,7 @@ namespace eval template_check {
     # GDS layers, as "layer/datatype"
     variable activ 1/0
     variable gatpoly 5/0
+    variable cont 6/0
     variable psd 14/0
     variable metal1 8/0
     variable nwell 31/0
@@ -245,6 +250,53 @@ proc template_check::connected_rects {seeds pool} {
         set rest $remaining
     }
     return $reached
+}
+
+# Rects in groups that connect through shared edges or overlaps
+proc template_check::rect_groups {rects} {
+    set groups {}
+    set rest $rects
+    while {[llength $rest] > 0} {
+        set group {}
+        set frontier [lrange $rest 0 0]
+        set rest [lrange $rest 1 end]
+        while {[llength $frontier] > 0} {
+            set rect [lindex $frontier end]
+            set frontier [lrange $frontier 0 end-1]
+            lappend group $rect
+            set remaining {}
+            foreach other $rest {
+                if {[connected $rect $other]} {
+                    lappend frontier $other
+                } else {
+                    lappend remaining $other
+                }
+            }
+            set rest $remaining
+        }
+        lappend groups $group
+    }
+    return $groups
+}
+
+proc template_check::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+# How many of shapes overlap some rect of group
+proc template_check::overlap_count {group shapes} {
+    set count 0
+    foreach shape $shapes {
+        foreach rect $group {
+            if {[overlaps $rect $shape]} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
 }
 
 # ---------------------------------------------------------------- cell data in nanometres
@@ -624,8 +676,221 @@ proc template_check::pins {mag} {
         }
         if {!$on_metal1} {
             lappend failures "pin $name has no label on metal1, so it has no pin shape"
-        } elseif {[llength $landings] == 0} {
+            continue
+        }
+
+        # a flat and an upright landing on one crossing are one via position
+        set crossings {}
+        foreach landing $landings {
+            lappend crossings [lrange $landing 0 1]
+        }
+        set count [llength [lsort -unique $crossings]]
+        if {$count == 0} {
             lappend failures "pin $name has no legal Via1 landing"
+        } elseif {$count < $template::pin_landings_least} {
+            lappend failures "pin $name has legal Via1 landings on $count track crossing, fewer than $template::pin_landings_least"
+        }
+    }
+    return $failures
+}
+
+proc template_check::sides {mag gds} {
+    variable nmos_types
+    variable pmos_types
+    variable ntap_types
+    variable ptap_types
+    variable activ
+    set space [constant diffusion_side_space]
+    set left $space
+    set right [expr {[cell_width $mag] - $space}]
+    set failures {}
+
+    set diffusion [mag_rects_nm $mag [concat $nmos_types $pmos_types $ntap_types $ptap_types]]
+    foreach item $diffusion {
+        lassign $item type rect
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $left} {
+            lappend failures "$type at [rect_text $rect] lies within [um $space] of the left side"
+        }
+        if {$x2 > $right} {
+            lappend failures "$type at [rect_text $rect] lies within [um $space] of the right side"
+        }
+    }
+
+    # the same limits in the GDS
+    set polygons [gds_polygons_nm $gds $activ]
+    if {[llength $diffusion] > 0 && [llength $polygons] == 0} {
+        lappend failures "the layout holds diffusion, but the GDS holds no Activ ($activ)"
+    }
+    foreach polygon $polygons {
+        set box [bbox $polygon]
+        lassign $box x1 y1 x2 y2
+        if {$x1 < $left} {
+            lappend failures "Activ ($activ) at [rect_text $box] lies within [um $space] of the left side"
+        }
+        if {$x2 > $right} {
+            lappend failures "Activ ($activ) at [rect_text $box] lies within [um $space] of the right side"
+        }
+    }
+    return $failures
+}
+
+# A row of two cuts that fits in the terminal, across or along, as {x1 y1 x2 y2} of the
+# two cuts, or empty. Distances are grown square, which is the kit's Euclidean measure
+# wherever a cut faces an edge. Near a corner it can only miss a legal second cut, never
+# ask for an illegal one.
+proc template_check::two_cut_row {terminal poly} {
+    set enclosure [constant cut_enclosure]
+    set gate_space [constant cut_gate_space]
+    set long [expr {[constant two_cut_length] - 2 * $enclosure}]
+    set short [constant cut_size]
+
+    # where a cut may lie: inside the enclosure and clear of poly
+    set window [union_bbox $terminal]
+    set polygons {}
+    foreach rect $terminal {
+        lappend polygons [rect_polygon $rect]
+    }
+    set blocked {}
+    foreach rect [uncovered $polygons [grow $window $enclosure]] {
+        lappend blocked [rect_polygon [grow $rect $enclosure]]
+    }
+    foreach rect $poly {
+        set zone [grow $rect $gate_space]
+        if {[overlaps $zone $window]} {
+            lappend blocked [rect_polygon $zone]
+        }
+    }
+    lassign [grid_cells $blocked $window] taken open
+
+    set free [dict create]
+    lassign $window left bottom right top
+    set xs [list $right]
+    set ys [list $top]
+    foreach cell [concat $taken $open] {
+        lappend xs [lindex $cell 0]
+        lappend ys [lindex $cell 1]
+    }
+    foreach cell $open {
+        dict set free [lrange $cell 0 1] 1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+
+    # a row that fits can slide left and down onto cell corners
+    foreach {across along} [list $long $short $short $long] {
+        foreach x [lrange $xs 0 end-1] {
+            if {$x + $across > $right} {
+                break
+            }
+            foreach y [lrange $ys 0 end-1] {
+                if {$y + $along > $top} {
+                    break
+                }
+                set fits 1
+                foreach cell_x $xs {
+                    if {$cell_x < $x} {
+                        continue
+                    }
+                    if {$cell_x >= $x + $across} {
+                        break
+                    }
+                    foreach cell_y $ys {
+                        if {$cell_y < $y} {
+                            continue
+                        }
+                        if {$cell_y >= $y + $along} {
+                            break
+                        }
+                        if {![dict exists $free [list $cell_x $cell_y]]} {
+                            set fits 0
+                            break
+                        }
+                    }
+                    if {!$fits} {
+                        break
+                    }
+                }
+                if {$fits} {
+                    return [list $x $y [expr {$x + $across}] [expr {$y + $along}]]
+                }
+            }
+        }
+    }
+    return {}
+}
+
+# A terminal is a connected piece of source, drain or tap diffusion, contacts included and
+# gates left out, that holds a contact. It holds two Cont cuts wherever a row of two fits
+# (two_cut_row), and one otherwise. Cuts are counted in the GDS as Magic writes them, so a
+# contact smaller than a cut counts as none. A node between series gates with no contact
+# is not a terminal and needs none.
+proc template_check::contacts {mag gds} {
+    variable nmos_types
+    variable pmos_types
+    variable ntap_types
+    variable ptap_types
+    variable gate_types
+    variable poly_types
+    variable diffusion_contact_types
+    variable cont
+    set failures {}
+
+    set diffusion_types [concat $nmos_types $pmos_types $ntap_types $ptap_types]
+    set terminal_types {}
+    foreach type $diffusion_types {
+        if {$type ni $gate_types} {
+            lappend terminal_types $type
+        }
+    }
+    set contact_rects {}
+    foreach item [mag_rects_nm $mag $diffusion_contact_types] {
+        lappend contact_rects [lindex $item 1]
+    }
+    set poly {}
+    foreach item [mag_rects_nm $mag $poly_types] {
+        lappend poly [lindex $item 1]
+    }
+
+    # every piece of diffusion, gates included, is contacted somewhere
+    set islands {}
+    foreach item [mag_rects_nm $mag $diffusion_types] {
+        lappend islands [lindex $item 1]
+    }
+    foreach island [rect_groups $islands] {
+        if {[overlap_count $island $contact_rects] == 0} {
+            lappend failures "diffusion at [rect_text [union_bbox $island]] holds no contact"
+        }
+    }
+
+    # cuts as Magic writes them
+    set size [constant cut_size]
+    set cuts {}
+    foreach polygon [gds_polygons_nm $gds $cont] {
+        set box [bbox $polygon]
+        lassign $box x1 y1 x2 y2
+        if {[llength $polygon] == 8 && $x2 - $x1 == $size && $y2 - $y1 == $size} {
+            lappend cuts $box
+        }
+    }
+
+    set pieces {}
+    foreach item [mag_rects_nm $mag $terminal_types] {
+        lappend pieces [lindex $item 1]
+    }
+    foreach terminal [rect_groups $pieces] {
+        if {[overlap_count $terminal $contact_rects] == 0} {
+            continue
+        }
+        set count [overlap_count $terminal $cuts]
+        set where [rect_text [union_bbox $terminal]]
+        if {$count == 0} {
+            lappend failures "terminal at $where has a contact but no Cont ($cont) cut in the GDS"
+        } elseif {$count == 1} {
+            set row [two_cut_row $terminal $poly]
+            if {[llength $row] > 0} {
+                lappend failures "terminal at $where holds one Cont cut, but two fit at [rect_text $row]"
+            }
         }
     }
     return $failures
@@ -644,8 +909,8 @@ proc template_check::cell {mag_path gds_path} {
         return $failures
     }
     foreach {name arguments} [list rails [list $mag $gds] nwell [list $mag $gds] \
-            psd [list $mag $gds] devices [list $mag $gds] taps [list $mag] \
-            pins [list $mag] labels [list $mag]] {
+            psd [list $mag $gds] devices [list $mag $gds] sides [list $mag $gds] \
+            contacts [list $mag $gds] taps [list $mag] pins [list $mag] labels [list $mag]] {
         foreach message [$name {*}$arguments] {
             lappend failures "$name: $message"
         }

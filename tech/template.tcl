@@ -18,6 +18,9 @@ namespace eval template {
     variable landing_height 0.21
     variable metal1_space 0.18
 
+    # a signal pin holds this many legal landings, each on its own track crossing
+    variable pin_landings_least 2
+
     # rails, Metal1, centred on the row edges
     variable rail_width 0.26
 
@@ -34,6 +37,19 @@ namespace eval template {
     variable pdiff_top 3.06
     variable poly_bottom 0.09
     variable poly_top 3.27
+
+    # half of Act.b (0.21) from the cell's left and right sides, so that two cells
+    # abutted in any flip keep Act.b
+    variable diffusion_side_space 0.105
+
+    # Cont on diffusion: Cnt.a cut, Cnt.b space, Cnt.c Activ enclosure, Cnt.f space to GatPoly
+    variable cut_size 0.16
+    variable cut_space 0.18
+    variable cut_enclosure 0.07
+    variable cut_gate_space 0.11
+
+    # diffusion that two cuts in a line need along the line, 0.64
+    variable two_cut_length [expr {2 * $cut_size + $cut_space + 2 * $cut_enclosure}]
 
     # tap cell: n-tap clear of the band by pSD.d1, p-tap clear of the NWell by NW.f
     variable tap_sites 3

@@ -66,9 +66,9 @@ set expected {
     inv_x1_poly_top_at                  {}
     inv_x1_poly_bottom_past_first       devices
     inv_x1_poly_bottom_past_last        devices
-    inv_x1_device_left_past_first       devices
-    inv_x1_device_left_past_last        devices
-    inv_x1_device_left_at               {}
+    inv_x1_device_left_past_first       {devices sides}
+    inv_x1_device_left_past_last        {devices sides}
+    inv_x1_device_left_at               sides
     inv_x1_device_right_past_first      devices
     inv_x1_device_right_past_last       devices
     inv_x1_device_right_at              {}
@@ -92,6 +92,31 @@ set expected {
     inv_x1_pin_chain_forward            {}
     inv_x1_pin_chain_reverse            {}
     inv_x1_saved_by_magic               {}
+    inv_x1_pin_one_landing_first        pins
+    inv_x1_pin_one_landing_last         pins
+    inv_x1_pin_one_crossing             pins
+    inv_x1_pin_two_landings             {}
+
+    inv_x1_diffusion_left_past_first    sides
+    inv_x1_diffusion_left_past_last     sides
+    inv_x1_diffusion_left_at            {}
+    inv_x1_diffusion_right_past_first   sides
+    inv_x1_diffusion_right_past_last    sides
+    inv_x1_diffusion_right_at           {}
+    tap_ptap_right_past                 sides
+    tap_ptap_right_at                   {}
+
+    inv_x1_cut_short_first              contacts
+    inv_x1_cut_short_last               contacts
+    inv_x1_cut_small                    contacts
+    inv_x1_cuts_one_at                  contacts
+    inv_x1_cuts_two_at                  {}
+    inv_x1_cuts_one_under               {}
+    inv_x1_ndiff_no_contact             contacts
+    tap_ptap_cut_short                  contacts
+    dom_and2_x1_cut_small_only          contacts
+    dom_and2_x1_step_one_cut            contacts
+    dom_and2_x1_step_two_cuts           {}
 
     inv_x1_label_twice                  labels
     inv_x1_label_on_poly                {labels pins}
@@ -322,10 +347,20 @@ test landings-pin-narrow-at {a pin as narrow as an upright landing takes only up
     landing_counts [file join $cases inv_x1_pin_narrow_at.mag]
 } -result {A 5 Y 12}
 
-test landings-pin-close-at {a pin that is one landing at the rail spacing limit keeps it} -body {
+test landings-pin-close-at {a landing at the rail spacing limit is kept} -body {
     list [landing_counts [file join $cases inv_x1_pin_vss_close_at.mag]] \
         [landing_counts [file join $cases inv_x1_pin_vdd_close_at.mag]]
+} -result {{A 2 Y 12} {A 2 Y 12}}
+
+test landings-pin-close-past {a landing one grid step past the rail spacing limit is dropped} -body {
+    list [landing_counts [file join $cases inv_x1_pin_vss_close_past.mag]] \
+        [landing_counts [file join $cases inv_x1_pin_vdd_close_past.mag]]
 } -result {{A 1 Y 12} {A 1 Y 12}}
+
+test landings-pin-one-crossing {a flat and an upright landing on one crossing count once} -body {
+    set path [file join $cases inv_x1_pin_one_crossing.mag]
+    list [landing_counts $path] [template_check::pins [magfile::read_mag $path]]
+} -result {{A 2 Y 12} {{pin A has legal Via1 landings on 1 track crossing, fewer than 2}}}
 
 test landings-pin-chain {a pin of chained rects is found in both orders} -body {
     list [landing_counts [file join $cases inv_x1_pin_chain_forward.mag]] \
@@ -339,6 +374,36 @@ test landings-saved-by-magic {metal1 saved around contacts gives the same landin
 test pins-names-pin {a pin with no landing is named} -body {
     template_check::pins [magfile::read_mag [file join $cases inv_x1_pin_narrow_past.mag]]
 } -result {{pin A has no legal Via1 landing}}
+
+test contacts-names-terminal {a terminal one cut short is named with the room for a second cut} -body {
+    template_check::contacts [magfile::read_mag [file join $cases inv_x1_cut_small.mag]] \
+        [gdsfile::read_gds [case_gds inv_x1_cut_small]]
+} -result {{terminal at x 0.120..0.460, y 0.270..1.010 holds one Cont cut, but two fit at x 0.190..0.350, y 0.340..0.840}}
+
+test contacts-small-only {a terminal whose only contact is smaller than a cut holds no cut} -body {
+    template_check::contacts [magfile::read_mag [file join $cases dom_and2_x1_cut_small_only.mag]] \
+        [gdsfile::read_gds [case_gds dom_and2_x1_cut_small_only]]
+} -result {{terminal at x 2.355..2.695, y 0.320..0.620 has a contact but no Cont (6/0) cut in the GDS}}
+
+# Two gates 0.72 um apart leave 0.50 um for two cuts between them (Cnt.f each side)
+test two-cut-row-between-gates {two cuts fit across a terminal 0.72 um between gates, not 0.715} -body {
+    set left {-130 -180 0 480}
+    set results {}
+    foreach width {720 715} {
+        set right [list $width -180 [expr {$width + 130}] 480]
+        set terminal [list [list 0 0 $width 300]]
+        lappend results [template_check::two_cut_row $terminal [list $left $right]] \
+            [template_check::two_cut_row $terminal [list $right $left]]
+    }
+    set results
+} -result {{110 70 610 230} {110 70 610 230} {} {}}
+
+test two-cut-row-step {a stepped terminal takes two cuts along its tall part, and none once that part is too short} -body {
+    set gates {{2695 2760 2825 3060} {3235 1940 3365 3060}}
+    set stepped {{2825 2760 2895 3060} {2895 1940 3235 3060}}
+    set lowered {{2825 2760 2895 3060} {2895 2555 3235 3060}}
+    list [template_check::two_cut_row $stepped $gates] [template_check::two_cut_row $lowered $gates]
+} -result {{2965 2010 3125 2510} {}}
 
 test mag-reader-fields {the reader gives canonical types, microns, labels and strings} -body {
     set mag [magfile::read_mag [file join $cases inv_x1_saved_by_magic.mag]]
@@ -400,7 +465,53 @@ test gds-order-clean {the same polygons without the offender pass} -body {
     set results
 } -result {{} {} {} {} {}}
 
+test gds-sides {Activ past the left or right side fails in the GDS alone, first and last} -body {
+    set mag [memory_mag]
+    set inside [rect_um 0.105 0.3 [expr {$cell_width - 0.105}] 1.0]
+    set results [llength [template_check::sides $mag [memory_gds 1/0 [list $inside]]]]
+    foreach offender [list [rect_um 0.1 0.3 0.5 1.0] [rect_um 1.0 0.3 [expr {$cell_width - 0.1}] 1.0]] {
+        set last [template_check::sides $mag [memory_gds 1/0 [list $inside $offender]]]
+        set first [template_check::sides $mag [memory_gds 1/0 [list $offender $inside]]]
+        lappend results [llength $last] [expr {$first eq $last}]
+    }
+    set results
+} -result {0 1 1 1 1}
+
 # ---------------------------------------------------------------- missing and garbled inputs
+
+test sides-gds-without-activ {diffusion in the layout and no Activ in the GDS fails} -body {
+    set mag [magfile::read_mag [file join $cases inv_x1_diffusion_left_at.mag]]
+    template_check::sides $mag [memory_gds 8/0 [list [rect_um 0 -0.13 $cell_width 0.13]]]
+} -result {{the layout holds diffusion, but the GDS holds no Activ (1/0)}}
+
+test contacts-gds-without-cont {contacts in the layout and no Cont in the GDS fail on every terminal} -body {
+    set mag [magfile::read_mag [file join $cases inv_x1_diffusion_left_at.mag]]
+    set failures [template_check::contacts $mag [memory_gds 1/0 {}]]
+    list [llength $failures] [llength [lsearch -all -glob $failures {terminal at * has a contact but no Cont (6/0) cut in the GDS}]]
+} -result {4 4}
+
+test kit-cont-rules {the side space and cut constants are the kit's Act.b and Cont rules} -body {
+    package require json
+    set pdk /opt/pdk
+    if {[info exists env(PDK_ROOT)]} {
+        set pdk $env(PDK_ROOT)
+    }
+    set path [file join $pdk ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    set in [open $path]
+    set rules [dict get [json::json2dict [read $in]] drc_rules]
+    close $in
+    set pairs [list diffusion_side_space [expr {[dict get $rules Act_b] / 2}] \
+        cut_size [dict get $rules Cnt_a] cut_space [dict get $rules Cnt_b] \
+        cut_enclosure [dict get $rules Cnt_c] cut_gate_space [dict get $rules Cnt_f] \
+        two_cut_length 0.64]
+    set differences {}
+    foreach {name value} $pairs {
+        if {[template_check::constant $name] != [template_check::nm $value]} {
+            lappend differences $name
+        }
+    }
+    set differences
+} -result {}
 
 test mag-missing {a missing .mag is an error} -body {
     magfile::read_mag [file join $cases no_such_cell.mag]

@@ -43,10 +43,10 @@ rect 0 646 288 698
 rect 34 26 74 182
 rect 34 394 74 646
 rect 115 62 173 610
-rect 211 63 269 105
+rect 211 63 269 189
 rect 211 26 269 27
 << labels >>
-flabel metal1 211 63 269 105 0 FreeSans 80 0 0 0 A
+flabel metal1 211 63 269 189 0 FreeSans 80 0 0 0 A
 port 1 nsew signal input
 flabel metal1 115 62 173 610 0 FreeSans 80 0 0 0 Y
 port 2 nsew signal output

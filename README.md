@@ -15,7 +15,7 @@ The committed LEF and CDL are compared with a fresh build on every sign-off run.
 
 ## Row template
 
-The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, and the band stops at the row edge. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds a Via1 landing centred on a crossing of a horizontal track and a site centre, clear of the rails. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
+The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, and the band stops at the row edge. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds Via1 landings, clear of the rails, on at least two crossings of a horizontal track and a site centre. Diffusion keeps half of Act.b from the cell's left and right sides, and every contacted source, drain or tap terminal with room for two Cont cuts holds two. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
 
 The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its own pSD band, well below the row edge, so that the band stays whole along the edge and a tap meets the cell across the VDD rail, another tap included, as any other cell does.
 
