@@ -122,7 +122,7 @@ The plan changed after the static cells were measured, and this review read the 
      - PMOS diffusion 0.1 um from a cell's side, next to a mirrored copy, leaves two diffusions 0.20 um apart, under Act.b (0.21 um).
      - high
      - Diffusion keeps at least 0.105 um (half of Act.b) from a cell's side.
-     - The abutment check of ``signoff run``, which puts every pair of drawn row cells side by side in every flip. The template test only keeps diffusion inside the cell, and the 0.105 um rule with a case 5 nm past is not in it yet.
+     - The template test's ``sides`` check (``diffusion_side_space`` in the template), on the ``.mag`` and on Activ in the GDS, with cases 5 nm past on the left and right sides and at the limit. The abutment check of ``signoff run``, which puts every pair of drawn row cells side by side in every flip.
    * - D3
      - The ``dom_and2_x1`` delay limit of 0.85 came from a schematic run with no junction or wiring capacitance, and the same sizing gave 0.95 with estimated junction and wiring capacitance. A locked limit can never be eased, and the release rows were to be written only after their cells were drawn.
      - medium
@@ -172,7 +172,7 @@ These faults were found by measurement alongside the same review, not by reading
      - Of 24 single-edit mutants of the four drawn cells (a fixed seed, run through ``make test``), 17 were killed. Six survivors each lost one of two Cont cuts from a source, drain or tap terminal, two of them by shrinking a cut below the 0.16 um square that Magic writes, and one was equivalent (poly grown inside a device).
      - medium
      - Every contacted terminal wide enough for two Cont cuts holds at least two.
-     - No test holds this yet. The two-cut rule, with a terminal one cut short, is not in the template test yet, and LVS finds the same nets without the second cut.
+     - The template test's ``contacts`` check, which counts the cuts that Magic writes into the GDS. Its cases are a terminal one cut short, one exactly at the 0.64 um where the second cut first fits with one and with two cuts, one just under it with one cut, a cut shrunk below 0.16 um, a stepped ``dom_and2_x1`` terminal, and a ``tap`` p-tap one cut short. The next mutant draw is not run yet.
    * - M6
      - On a schematic stand-in of ``dom_and2_x1``, the ``kg`` strike with ``A`` at 0.3 V (tt) or 0.27 V (ss) read above 200 fC, because the stack leaked too little to move ``dyn`` (14 mV) while the keeper was off. The study would report no figure for ``kg``.
      - medium
