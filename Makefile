@@ -7,7 +7,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # every drawn cell
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 
-.PHONY: all setup views update signoff check-template test clean
+# drawn cells whose layout or schematic holds a MOS device, each checked on a row between taps
+TAP := tap
+DEVICE_CELLS := $(sort $(basename $(notdir \
+	$(shell grep -l -E '^<< (hv)?[np]mos >>$$' cells/*.mag) \
+	$(shell grep -l -i -E '^[mx]\S*(\s+\S+){4}\s+sg13_(lv|hv)_[np]mos' cells/*.spice))))
+
+.PHONY: all setup views update signoff check-template check-devices test clean
 
 all: views
 
@@ -31,10 +37,20 @@ signoff: views
 check-template: views
 	tclsh tests/all.tcl
 
+# Rebuilds the extracted netlists and the rows tap, cell, tap, then checks the devices of each
+check-devices: views
+	@mkdir -p build/extracted build/rows
+	rm -f $(foreach cell,$(DEVICE_CELLS),build/extracted/$(cell).spice build/rows/$(cell)_row.gds)
+	signoff extract signoff/isdor.toml $(DEVICE_CELLS)
+	ROWS="$(foreach cell,$(DEVICE_CELLS),$(cell)_row {$(TAP) $(cell) $(TAP)})" \
+		$(MAGIC) scripts/row.tcl < /dev/null > build/rows/row.log 2>&1 || (cat build/rows/row.log; exit 1)
+	tclsh check/devices.tcl $(DEVICE_CELLS)
+
 # Runs everything, prints the pending list and ends on the test count line
 test: views
 	@status=0; \
 	signoff run signoff/isdor.toml || status=1; \
+	echo; $(MAKE) --no-print-directory check-devices || status=1; \
 	echo; echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then grep -vE '^\s*(#|$$)' signoff/pending; else echo "signoff/pending is missing"; status=1; fi; \
 	echo; \

@@ -1,5 +1,5 @@
-# Reads a flat GDSII file into polygons per "layer/datatype", in microns. Records that the
-# reader does not expect are errors, so a garbled file never reads as an empty one.
+# Reads a flat GDSII file into polygons per "layer/datatype" and texts, in microns. Records
+# that the reader does not expect are errors, so a garbled file never reads as an empty one.
 
 namespace eval gdsfile {
     # GDSII records: number, name and data type (0 none, 1 bits, 2 int16, 3 int32, 5 real8, 6 ascii)
@@ -84,8 +84,9 @@ proc gdsfile::gds_decode {path offset name datatype body} {
     }
 }
 
-# Returns library, structure, user_unit, meters_per_unit, and layers: "layer/datatype"
-# to a list of polygons, each a flat x y list in microns without the closing point.
+# Returns library, structure, user_unit, meters_per_unit, layers: "layer/datatype" to a
+# list of polygons, each a flat x y list in microns without the closing point, and texts:
+# a list of {"layer/texttype" string x y}, in microns.
 proc gdsfile::read_gds {path} {
     variable gds_records
     variable gds_element_records
@@ -109,6 +110,7 @@ proc gdsfile::read_gds {path} {
     set structures {}
     set units {}
     set polygons [dict create]
+    set texts {}
     set expected HEADER
     set structure ""
     set element ""
@@ -197,7 +199,7 @@ proc gdsfile::read_gds {path} {
                 if {$element eq ""} {
                     error "$path: ENDEL outside an element at byte $offset"
                 }
-                gds_element $path $offset $element [lindex $units 1] polygons
+                gds_element $path $offset $element [lindex $units 1] polygons texts
                 set element ""
             }
             ENDLIB {
@@ -236,13 +238,28 @@ proc gdsfile::read_gds {path} {
         error "$path: holds [llength $structures] structures, a cell GDS holds one"
     }
     return [dict create library $library structure [lindex $structures 0] \
-        user_unit [lindex $units 0] meters_per_unit [lindex $units 1] layers $polygons]
+        user_unit [lindex $units 0] meters_per_unit [lindex $units 1] layers $polygons \
+        texts $texts]
 }
 
-proc gdsfile::gds_element {path offset element meters_per_unit polygons_name} {
+proc gdsfile::gds_element {path offset element meters_per_unit polygons_name texts_name} {
     upvar 1 $polygons_name polygons
+    upvar 1 $texts_name texts
     set kind [dict get $element kind]
+    set scale [expr {$meters_per_unit * 1e6}]
     if {$kind eq "TEXT"} {
+        foreach record {LAYER TEXTTYPE XY STRING} {
+            if {![dict exists $element $record]} {
+                error "$path: TEXT element ending at byte $offset has no $record record"
+            }
+        }
+        set xy [dict get $element XY]
+        if {[llength $xy] != 2} {
+            error "$path: TEXT element ending at byte $offset has [expr {[llength $xy] / 2}] points"
+        }
+        lassign $xy x y
+        lappend texts [list [dict get $element LAYER]/[dict get $element TEXTTYPE] \
+            [dict get $element STRING] [expr {$x * $scale}] [expr {$y * $scale}]]
         return
     }
     set datatype_record [expr {$kind eq "BOX" ? "BOXTYPE" : "DATATYPE"}]
@@ -261,7 +278,6 @@ proc gdsfile::gds_element {path offset element meters_per_unit polygons_name} {
         error "$path: $kind element ending at byte $offset is not closed"
     }
 
-    set scale [expr {$meters_per_unit * 1e6}]
     set polygon {}
     foreach value [lrange $xy 0 end-2] {
         lappend polygon [expr {$value * $scale}]

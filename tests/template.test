@@ -12,7 +12,8 @@ set step [expr {1.0 / $template::mag_units_per_um}]
 set cell_width [expr {3 * $template::site_width}]
 set row_height $template::row_height
 
-# Every valid case and the checks it must fail; an empty list means it must pass
+# Every valid case and the checks it must fail; an empty list means it must pass.
+# Cases named dev_* belong to the device check.
 set expected {
     inv_x1_width_past_wide              width
     inv_x1_width_past_narrow            width
@@ -126,7 +127,7 @@ proc valid_cases {} {
     set names {}
     foreach path [glob -nocomplain -directory $::cases *.mag] {
         set name [file rootname [file tail $path]]
-        if {![string match bad_* $name]} {
+        if {![string match bad_* $name] && ![string match dev_* $name]} {
             lappend names $name
         }
     }

@@ -1,0 +1,6 @@
+* dev_inv_x1 with a device line outside the subcircuit
+X9 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.subckt dev_inv_x1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends

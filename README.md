@@ -33,6 +33,10 @@ Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the ki
 
 Every row begins and ends with `fill1`. The sign-off configuration names it as the library's end cap (`endcap = "fill1"`), and with that key the abutment check of `signoff run` closes the rows it assembles with `fill1` (its 12 rows grow from 19.2 to 23.52 um), as the rows of a block are closed. Without it, a row that begins with a logic cell breaks NW.c and pSD.b at its end, because diffusion may sit 0.105 um from a cell's side and the NWell stops at the side.
 
+## Device check
+
+`make check-devices` recognises the MOS devices of each drawn cell that has any, from the GDS layers alone and with the derived layers of the 2 um generic technology extraction rules (derived-layer definitions), on a flat row of `tap`, the cell and `tap` that `scripts/row.tcl` writes to `build/rows/`. It fails when a PMOS lies outside NWell or an NMOS inside it, when a MOS bulk reaches no tap of its type, when a gate is not a rectangle, and when a device ties source to drain without being a declared MOS capacitor (there are none in this release). The devices must also agree with the netlist of `signoff extract` and with the schematic in count, type, W and L within 1 %, the size tolerance of the `lvs` check, so that the two checks never disagree on a size.
+
 ## Benches
 
 The sign-off configuration holds three benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit` and `sharing`, whose figures the locked specification bounds. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
@@ -56,6 +60,6 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 On a fresh machine, these two commands do all the set-up:
 
     make          # builds every view of every drawn cell
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the template and kit tests, and prints signoff/pending
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit and device tests, and prints signoff/pending
 
-`make test` fails when the sign-off fails or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.
+`make test` fails when the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.
