@@ -7,15 +7,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # every drawn cell
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.mag))))
 
+# typical Liberty, the source of the Verilog models' delays
+TYPICAL_LIB := lib/isdor_tt_1p20V_25C.lib
+
 # drawn cells whose layout or schematic holds a MOS device, each checked on a row between taps
 TAP := tap
 DEVICE_CELLS := $(sort $(basename $(notdir \
 	$(shell grep -l -E '^<< (hv)?[np]mos >>$$' cells/*.mag) \
 	$(shell grep -l -i -E '^[mx]\S*(\s+\S+){4}\s+sg13_(lv|hv)_[np]mos' cells/*.spice))))
 
-.PHONY: all setup views update signoff check-template check-devices test clean
+# the kit cell whose output edges shape every input edge of the characteriser
+KIT_DRIVER := sg13g2_inv_1
 
-all: views
+.PHONY: all setup views lib verilog update signoff check-template check-devices test clean
+
+all: views lib verilog
 
 setup:
 	@bash scripts/setup.sh
@@ -26,12 +32,30 @@ views: setup
 	tclsh scripts/site_lef.tcl build/lef/isdor_site.lef
 	tclsh scripts/cdl.tcl build/cdl/isdor.cdl $(CELLS)
 
+# Liberty of every drawn cell at the corners of the locked specification, on the netlists of
+# signoff extract (JOBS ngspice sessions at once, default the core count)
+lib: views
+	@mkdir -p build/extracted build/lib
+	signoff extract signoff/isdor.toml $(DEVICE_CELLS) $(KIT_DRIVER)
+	tclsh char/char.tcl build/lib $(CELLS)
+
+# The Verilog model reads the committed typical Liberty, so that a rebuilt Liberty within the
+# rebuilt tolerance leaves it unchanged. No rule here makes that file, so make stops when it is missing.
+verilog: build/verilog/isdor.v
+
+build/verilog/isdor.v: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
+	@mkdir -p build/verilog
+	tclsh scripts/verilog.tcl $(TYPICAL_LIB) $@
+
 # Copies the rebuilt views over the committed ones, after a change to a cell
-update: views
+update: views lib
 	cp build/lef/*.lef lef/
 	cp build/cdl/isdor.cdl cdl/
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory verilog
+	cp build/verilog/isdor.v verilog/
 
-signoff: views
+signoff: views lib verilog
 	signoff run signoff/isdor.toml
 
 check-template: views
@@ -47,8 +71,9 @@ check-devices: views
 	tclsh check/devices.tcl $(DEVICE_CELLS)
 
 # Runs everything, prints the pending list and ends on the test count line
-test: views
+test: views lib
 	@status=0; \
+	$(MAKE) --no-print-directory verilog || status=1; \
 	signoff run signoff/isdor.toml || status=1; \
 	echo; $(MAKE) --no-print-directory check-devices || status=1; \
 	echo; echo "signoff/pending:"; \

@@ -49,7 +49,7 @@ First review
      - Nothing times data against ``CLK``. An input that changes just after the clock falls at the port still meets a high ``CLK`` behind the clock buffer, and the Liberty has only delay arcs, so OpenSTA has nothing to fail.
      - high
      - Each data pin gets setup and hold constraints against ``CLK`` from our bench, simulated again by ``signoff``, and the block's SDC constrains inputs against the clock port.
-     - Comes with the characterisation part (the ``arcs`` check on the constraints) and the routed block part (its OpenSTA report).
+     - The four constraints of each data pin of ``dom_and2_x1`` in ``lib/``, found by bisection in ``char/``. The ``arcs`` check of ``signoff run`` simulates ``setup_rising`` and ``hold_rising`` again and disturbs them 30 % short. The block's OpenSTA report comes with the routed block part.
    * - R8
      - A second keeper of doubled W at minimum L is 7.7 times stronger, so ``dom_and4_x1`` never evaluates at ss and the study would read the broken gate as a gain in critical charge.
      - medium
@@ -117,7 +117,7 @@ The plan changed after the static cells were measured, and this review read the 
      - In ``dom_and2_x1`` with A = B = 1, once ``dyn`` has discharged, ``A`` falling at any time before ``CLK`` falls leaves ``Y`` at 1.20 V (schematic run at tt). A hold of falling data against the falling edge has no failure to find, and the ``arcs`` check, which makes every hold 30 % short, would fail on every data pin.
      - high
      - The second constraint is a hold against the rising edge, so an input that is high when ``CLK`` rises stays high until ``dyn`` has discharged. The block's early case is an input that rises before the falling edge that launches it.
-     - Comes with the characterisation part (the ``arcs`` check on all four constraints, and our transient on each side of the rising-data setup) and the routed block part (its early and late timing cases).
+     - The Liberty holds ``hold_rising``, never a hold of falling data against the falling edge. The ``arcs`` check simulates the rising-edge pair again. It cannot simulate ``setup_falling`` and ``hold_falling`` (a ``tool:`` row in ``signoff/pending``), so ``tests/char.test`` runs each 5 ps either side (``setup-falling-pulse``, ``hold-falling-pulse``). The block's early and late cases come with the routed block part.
    * - D2
      - PMOS diffusion 0.1 um from a cell's side, next to a mirrored copy, leaves two diffusions 0.20 um apart, under Act.b (0.21 um).
      - high
@@ -162,7 +162,7 @@ These faults were found by measurement alongside the same review, not by reading
      - An extracted ``sg13g2_inv_1`` driven by a straight ramp of 96.6 ps (20 % to 80 %) into 23.4 fF was 9 to 13 % faster than the kit's own Liberty at tt and ss, and within 1 % when a kit inverter loaded to the same slew drove it. Tables made with straight ramps would look about 10 % better than the kit's in the datasheet comparison.
      - medium
      - Input edges are shaped like a gate's output. They come from the rising and falling ``normalized_driver_waveform`` tables of N1, not from a ``[models] waveform`` key.
-     - Comes with the characterisation part: ``sg13g2_inv_1`` on both edges at one table point per corner, within 3 % of the kit's Liberty.
+     - ``reference-kit-liberty`` in ``tests/char.test``: the extracted ``sg13g2_inv_1``, driven from the Liberty's driver waveforms, within 3 % of the kit's typical and slow Liberty on both edges (-1.1 % at tt, -0.5 % at ss at most).
    * - M4
      - The clock energy of a domino gate, taken from the cell's own supply over an idle cycle, came out 0.0 fJ on schematic stand-ins, while the gate driving ``CLK`` spent about 3.7 fJ per cycle at tt.
      - low
@@ -197,12 +197,12 @@ The plan changed again after those measurements, and this review read the change
      - The ``[models] waveform`` key of ``signoff`` holds one rising shape for every pin, edge, slew and corner. With the tt rising kit-inverter edge used that way, ``sg13g2_inv_1`` missed its Liberty by +4.5 % at ss on the falling input, and every other single measured edge missed by more than 3 % somewhere (-3.5 %, +4.1 %, -3.9 %).
      - high
      - The ``[models] waveform`` key is left out. Each corner's Liberty holds rising and falling ``normalized_driver_waveform`` tables, one row per grid slew, named on every input pin. ``signoff`` drives them when the key is absent, and the characteriser drives its own sources from them.
-     - Comes with the characterisation part: ``sg13g2_inv_1`` on both edges at tt and ss, within 3 % of the kit's Liberty.
+     - ``reference-kit-liberty`` and ``committed-waveforms`` in ``tests/char.test``. The configuration has no ``[models] waveform`` key, and every input pin of both Liberty files names ``kit_inverter_rise`` and ``kit_inverter_fall``.
    * - N2
      - A measured kit-inverter edge dips to -0.98 % of the swing and has 429 non-increasing samples in 2004, so ``signoff`` refuses it as a waveform and the ``arcs`` check fails for every cell.
      - medium
      - Each row is reduced to a strictly increasing table from share 0 to share 1.
-     - Comes with the characterisation part: a unit test that feeds a raw dipping edge and must get a monotonic row or a failure.
+     - ``edge-dipping-row`` in ``tests/char.test`` feeds a raw edge that dips 1 % and gets a strictly increasing row. ``edge-cut-short`` and ``edge-no-swing`` fail.
    * - N3
      - The clock energy taken from the supply of the ``CLK`` driver was 6.28 fJ at tt, of which 2.73 fJ was the driver's own, 1.77 times the pin's share, so the hand check against C times VDD squared would fail.
      - medium

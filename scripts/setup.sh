@@ -15,8 +15,8 @@ if [ -n "$missing" ]; then
     $sudo apt-get install -y -qq $missing
 fi
 
-# Magic, Netgen, KLayout, ngspice and signoff come with the machine, not from a registry
-for tool in magic netgen klayout ngspice signoff tclsh; do
+# Magic, Netgen, KLayout, ngspice, Icarus Verilog and signoff come with the machine, not from a registry
+for tool in magic netgen klayout ngspice iverilog vvp signoff tclsh; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 magicrc="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"

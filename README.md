@@ -10,8 +10,10 @@ Every cell is drawn in Magic on the kit's technology file (`cells/NAME.mag`) and
 | LEF abstract | `lef/NAME.lef` | `scripts/views.tcl` (Magic `lef write`) |
 | Site | `lef/isdor_site.lef` | `scripts/site_lef.tcl`, from the template |
 | CDL | `cdl/isdor.cdl` | `scripts/cdl.tcl`, from the schematics and the port classes in the layouts |
+| Liberty | `lib/isdor_tt_1p20V_25C.lib`, `lib/isdor_ss_1p08V_125C.lib` | `char/char.tcl`, ngspice on the netlists of `signoff extract` |
+| Verilog | `verilog/isdor.v` | `scripts/verilog.tcl`, from the typical Liberty `lib/isdor_tt_1p20V_25C.lib` |
 
-The committed LEF and CDL are compared with a fresh build on every sign-off run. After changing a cell, run `make update` and commit the views with it.
+The committed LEF, CDL, Liberty and Verilog are compared with a fresh build on every sign-off run, the Liberty figures within 1 % or 0.5 ps. After changing a cell, run `make update` and commit the views with it.
 
 ## Row template
 
@@ -33,6 +35,12 @@ Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the ki
 
 Every row begins and ends with `fill1`. The sign-off configuration names it as the library's end cap (`endcap = "fill1"`), and with that key the abutment check of `signoff run` closes the rows it assembles with `fill1` (its 12 rows grow from 19.2 to 23.52 um), as the rows of a block are closed. Without it, a row that begins with a logic cell breaks NW.c and pSD.b at its end, because diffusion may sit 0.105 um from a cell's side and the NWell stops at the side.
 
+## Verilog model
+
+`verilog/isdor.v` holds a module for every cell of the typical Liberty, with the Liberty function as its body and a `specify` block of delays, setups, holds and least pulse widths. Power pins are not ports, and `tap` and `fill1` are modules without ports. Every number in a `specify` block is a Liberty table entry at one stated point, an input slew of 18.6 ps (the grid's first) and, for delays, the grid load nearest to four `inv_x1` A pins. Note that the grid's first two loads are 1 and 23.4 fF, so an `inv_x1` input below 3.05 fF puts the point at 1 fF. An arc that Liberty gives for one output edge only, such as `A` to `Y` of a domino gate, has a single delay. The setups and holds of a domino gate's data pins against `CLK` become `$setuphold` where Liberty gives both for the same pair of edges, and `$setup` or `$hold` otherwise.
+
+The sign-off command only checks that each delay lies within its table. `check/verilog_model.tcl` reads the Liberty apart from the generator and holds every one of these numbers to the exact table entry, and `tests/verilog.test` runs it on our own cases and on the committed model. The Liberty reader of the generator (`scripts/liberty.tcl`) stops on anything it cannot parse and names the file, the group and its line.
+
 ## Device check
 
 `make check-devices` recognises the MOS devices of each drawn cell that has any, from the GDS layers alone and with the derived layers of the 2 um generic technology extraction rules (derived-layer definitions), on a flat row of `tap`, the cell and `tap` that `scripts/row.tcl` writes to `build/rows/`. It fails when a PMOS lies outside NWell or an NMOS inside it, when a MOS bulk reaches no tap of its type, when a gate is not a rectangle, and when a device ties source to drain without being a declared MOS capacitor (there are none in this release). The devices must also agree with the netlist of `signoff extract` and with the schematic in count, type, W and L within 1 %, the size tolerance of the `lvs` check, so that the two checks never disagree on a size.
@@ -49,9 +57,17 @@ The sign-off configuration holds three benches of our own, which run at tt and s
 
 The `kit` bench also runs a reference `sg13g2_inv_1` at one point of the kit's own Liberty, and `tests/kit.test` holds that delay to the kit's typical and slow Liberty within 3 %, and the domino clock energy to the `CLK` pin capacitance times the supply voltage squared. The layout faults of `dom_and2_x1` are patches under `tests/faults/`, which the command plants one at a time.
 
+## Characterisation
+
+`char/char.tcl` characterises every drawn cell at the two corners of the locked specification (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C) and writes one Liberty file per corner, in the kit's units and thresholds. It runs ngspice in batch mode on the netlists that `signoff extract` writes, with the kit's `cornerMOSlv.lib` and a copy of the kit's `.spiceinit` in each run folder under `build/char/`. Each cell at each corner is one ngspice session, which loads the models once and loops over the kit's 7 by 7 grid of input slews and loads. `JOBS` sessions run at once (the core count by default), and the whole characterisation takes about 4.5 minutes on two cores.
+
+The input edges are not straight ramps. For each corner the characteriser first loads an extracted `sg13g2_inv_1` so that its 20 % to 80 % slew equals each grid slew, records its output edges, and writes them into the Liberty file as the `normalized_driver_waveform` tables `kit_inverter_rise` and `kit_inverter_fall`, which every input pin names. A measured edge first moves the wrong way by about 1 % (Miller kick-back), so each row holds the time of the last crossing of each share of the swing, which never decreases. The sign-off command drives the row nearest each slew, and the characteriser drives its own sources from the same rows. The same machinery runs `sg13g2_inv_1` at the kit's point of 96.6 ps and 23.4 fF, and `tests/char.test` holds it to the kit's typical and slow Liberty within 3 %.
+
+The domino cells are characterised as clocked cells, and their Liberty model is described on their cell pages. `tap` and `fill1` have only their area and supply pins.
+
 ## Tools
 
-The build needs Magic 8.3.629, Netgen, KLayout, ngspice, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the Debian packages and checks for the rest.
+The build needs Magic 8.3.629, Netgen, KLayout, ngspice, Icarus Verilog, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the Debian packages and checks for the rest.
 
 Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`, which includes the locked specification `signoff/isdor.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the single list of what is not met yet.
 
@@ -59,7 +75,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 
 On a fresh machine, these two commands do all the set-up:
 
-    make          # builds every view of every drawn cell
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit and device tests, and prints signoff/pending
+    make          # builds every view of every drawn cell, the Liberty files and the Verilog models included
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit, device, characteriser and Verilog tests, and prints signoff/pending
 
-`make test` fails when the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.
+The Verilog models need the typical Liberty, so `make` stops while `lib/isdor_tt_1p20V_25C.lib` is missing. `make test` fails when the Verilog build, the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.

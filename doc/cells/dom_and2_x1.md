@@ -56,9 +56,60 @@ The clock energy is the cell's own supply energy over an idle cycle plus the sup
 
 Charge sharing is small. The sharing event (see `benches/sharing.sp`) moves `dyn` by a few millivolts, because `n1` is a 0.18 um strip of diffusion between `Xa` and `Xb`, and the figure is set by the `CLK` edge coupling into the next gate's output rather than by the sharing itself.
 
+## Liberty
+
+Liberty describes the cell as a latch that is open while `CLK` is high, with the discharged state of `dyn` as its stored value `IQ` and `Y = CLK & IQ`. `Y` therefore falls at precharge, and a data input that falls while `CLK` is high changes nothing, as the discharged `dyn` cannot follow it. This is the behaviour that the sign-off configuration's `precharge = "!CLK"` stands for, and it is what lets the sign-off command simulate the constraints of the rising edge again. With a plain `function : "CLK & A & B"` the command finds no race at all, because the function then gives the same `Y` whatever order two edges come in.
+
+| Pin | Group | Timing type | Tables |
+|---|---|---|---|
+| `Y` | `related_pin : "CLK"` | `rising_edge` | `cell_rise`, `rise_transition` |
+| `Y` | `related_pin : "CLK"` | `falling_edge` | `cell_fall`, `fall_transition` |
+| `Y` | `related_pin : "A"`, `"B"` | `combinational`, `positive_unate` | `cell_rise`, `rise_transition` |
+| `A`, `B` | `related_pin : "CLK"` | `setup_rising`, `hold_rising` | `fall_constraint` |
+| `A`, `B` | `related_pin : "CLK"` | `setup_falling`, `hold_falling` | `rise_constraint` |
+
+The constraint tables run over the data slew (`index_1`) and the clock slew (`index_2`), on the kit's four constraint slews. Each value is the least offset at which the cell still works, found by bisection to 0.25 ps at the lightest load of the grid (1 fF) with the other data input high. A setup is measured from the data edge to the `CLK` edge and a hold from the `CLK` edge to the data edge, both at half supply.
+
+| Constraint | Race | The cell works when `Y` |
+|---|---|---|
+| `setup_rising` | data falls, then `CLK` rises | stays within 10 % of 0 V |
+| `hold_rising` | `CLK` rises, then data falls | ends within 10 % of VDD, 2 ns after the last edge |
+| `setup_falling` | data rises, then `CLK` falls | reaches 90 % of VDD, a full pulse |
+| `hold_falling` | `CLK` falls, then data rises | stays within 10 % of 0 V |
+
+There is no hold of falling data against the falling edge, since once `dyn` has discharged a later fall changes nothing. Between `setup_falling` and `hold_falling` lies a window in which a rising input gives `Y` a partial pulse. At the shortest slews at tt it is 19 ps wide for `A`, and 5 ps short of the setup `Y` peaks at 0.81 V.
+
+The sign-off command simulates `setup_rising` and `hold_rising` again at one grid point. The two constraints of the falling edge give `Y = 0` after both edges in either order, so the command has no race to simulate there, and `tests/char.test` runs each of them 5 ps to either side of its table value instead.
+
+`CLK` carries its own energy per idle cycle as `internal_power`, shared equally by its two edges, and `Y` carries the energy of evaluation and precharge beyond it. The cell's supplies give less than 0.2 fJ per idle cycle, so the clock energy of a cycle is almost all the `CLK` pin capacitance times the supply voltage squared.
+
+The Verilog model follows the same form, with the latch as `always @* if (CLK) IQ = A & B` and `Y = CLK & IQ`, and edge-sensitive paths from `CLK` to `Y`.
+
+Figures at 96.6 ps input slew and 23.4 fF, from the Liberty files:
+
+| Figure | tt | ss |
+|---|---|---|
+| `CLK` to `Y`, rising | 171.8 ps | 258.7 ps |
+| `CLK` to `Y`, falling (precharge) | 299.3 ps | 461.1 ps |
+| `A` to `Y`, rising | 166.3 ps | 245.9 ps |
+| `B` to `Y`, rising | 170.5 ps | 254.2 ps |
+| `sg13g2_and2_1`, `A` to `X`, rising and falling | 168.2 ps, 147.2 ps | 247.4 ps, 215.3 ps |
+
+Constraints of `A` and `B` at the shortest data and clock slews (18.6 ps):
+
+| Constraint | `A` at tt | `B` at tt | `A` at ss | `B` at ss |
+|---|---|---|---|---|
+| `setup_rising` | -48.3 ps | -43.4 ps | -69.1 ps | -62.1 ps |
+| `hold_rising` | 71.6 ps | 66.6 ps | 106.2 ps | 98.5 ps |
+| `setup_falling` | 53.6 ps | 59.3 ps | 82.2 ps | 91.4 ps |
+| `hold_falling` | -34.7 ps | -40.7 ps | -50.8 ps | -60.1 ps |
+
 ## Faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | Keeper gate cut | `tests/faults/keeper_gate_cut.patch` removes the Metal1 wire from `kg` to the keeper's gate contact | `lvs` |
 | Foot contact removed | `tests/faults/foot_contact_removed.patch` removes both contacts between the foot's source and `VSS` | `lvs` |
+| Clock and data swapped | `tests/faults/clock_data_swap.patch` swaps `CLK` and `A` in the layout labels and the schematic | `logic` |
+
+After the clock and data swap, layout and schematic still agree, so `lvs` passes, and with every input high the cell still computes `CLK & A & B`. The `logic` check catches it because, for a cell with `precharge = "!CLK"`, it lets `CLK` fall while `A` and `B` stay high. The swapped cell then has its precharge device and foot on `A`, which is still high, and its top stack device on `CLK`, so `dyn` stays low and `Y` stays high where the model says it falls.
