@@ -19,9 +19,12 @@ DEVICE_CELLS := $(sort $(basename $(notdir \
 # the kit cell whose output edges shape every input edge of the characteriser
 KIT_DRIVER := sg13g2_inv_1
 
-.PHONY: all setup views lib verilog update signoff check-template check-devices test clean
+# KLayout's Python, for the block's GDS
+PYTHON_EXE ?= python3
 
-all: views lib verilog
+.PHONY: all setup views lib verilog block block-timing update signoff check-template check-devices test clean
+
+all: views lib verilog block
 
 setup:
 	@bash scripts/setup.sh
@@ -47,6 +50,22 @@ build/verilog/isdor.v: $(TYPICAL_LIB) scripts/verilog.tcl scripts/liberty.tcl
 	@mkdir -p build/verilog
 	tclsh scripts/verilog.tcl $(TYPICAL_LIB) $@
 
+# Places and routes block/tree.v in a fresh build/block, then merges the routed DEF with the cells' GDS
+block: views
+	rm -rf build/block
+	@mkdir -p build/block
+	openroad -no_init -exit block/pnr.tcl > build/block/pnr.log 2>&1 || (tail -40 build/block/pnr.log; exit 1)
+	@grep -E '^(floorplan|instances):' build/block/pnr.log
+	$(PYTHON_EXE) block/merge.py build/block/6_final.def build/gds build/block/6_final.gds
+
+# Block timing at tt and ss, on the routed netlist and SPEF that make block writes
+BLOCK_ROUTED := build/block/6_final.v build/block/6_final.spef
+
+block-timing: build/block/timing.rpt
+
+build/block/timing.rpt: block/sta.tcl block/block.sdc $(BLOCK_ROUTED) lib/isdor_tt_1p20V_25C.lib lib/isdor_ss_1p08V_125C.lib
+	sta -no_init -no_splash -exit block/sta.tcl
+
 # Copies the rebuilt views over the committed ones, after a change to a cell
 update: views lib
 	cp build/lef/*.lef lef/
@@ -54,8 +73,10 @@ update: views lib
 	cp build/lib/*.lib lib/
 	$(MAKE) --no-print-directory verilog
 	cp build/verilog/isdor.v verilog/
+	$(MAKE) --no-print-directory block block-timing
+	cp build/block/timing.rpt block/
 
-signoff: views lib verilog
+signoff: views lib verilog block
 	signoff run signoff/isdor.toml
 
 check-template: views
@@ -71,13 +92,14 @@ check-devices: views
 	tclsh check/devices.tcl $(DEVICE_CELLS)
 
 # Runs everything, prints the pending list and ends on the test count line
-test: views lib
+test: views lib block
 	@status=0; \
 	$(MAKE) --no-print-directory verilog || status=1; \
 	signoff run signoff/isdor.toml || status=1; \
 	echo; $(MAKE) --no-print-directory check-devices || status=1; \
 	echo; echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then grep -vE '^\s*(#|$$)' signoff/pending; else echo "signoff/pending is missing"; status=1; fi; \
+	echo; $(MAKE) --no-print-directory block-timing || status=1; \
 	echo; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status

@@ -39,7 +39,7 @@ First review
      - With only the central cells, an OR level needs ``inv_x1`` before a second ``dom_and2_x1``, which then sees a falling input during evaluation and computes a wrong result that neither ``routed`` nor OpenSTA checks.
      - medium
      - The central block is a two-level ``dom_and2_x1`` tree, and ``inv_x1`` appears only behind an output buffer.
-     - Comes with the routed block part: a logic simulation of the block netlist with our Verilog models against the intended function.
+     - The logic simulation of ``block/tree.v`` on ``verilog/isdor.v`` in Icarus Verilog (``block/tree_tb.v``, run by ``tests/block.test``). It applies 200 vectors, 42 directed and the rest from a fixed seed, while ``CLK`` is low, and checks ``y`` and ``y0_n`` against the tree's function in both clock phases. A wrong expectation planted by the test is reported as the one mismatch.
    * - R6
      - A pSD band reaching 0.31 um past the row edge covers the n-tap of a tap that faces the cell across the VDD rail (pSD.d1) and unties the NWell.
      - medium
@@ -49,7 +49,7 @@ First review
      - Nothing times data against ``CLK``. An input that changes just after the clock falls at the port still meets a high ``CLK`` behind the clock buffer, and the Liberty has only delay arcs, so OpenSTA has nothing to fail.
      - high
      - Each data pin gets setup and hold constraints against ``CLK`` from our bench, simulated again by ``signoff``, and the block's SDC constrains inputs against the clock port.
-     - The four constraints of each data pin of ``dom_and2_x1`` in ``lib/``, found by bisection in ``char/``. The ``arcs`` check of ``signoff run`` simulates ``setup_rising`` and ``hold_rising`` again and disturbs them 30 % short. The block's OpenSTA report comes with the routed block part.
+     - The four constraints of each data pin of ``dom_and2_x1`` in ``lib/``, found by bisection in ``char/``. The ``arcs`` check of ``signoff run`` simulates ``setup_rising`` and ``hold_rising`` again and disturbs them 30 % short. The block's OpenSTA report ``block/timing.rpt`` (``block/sta.tcl`` under ``block/block.sdc`` at tt and ss) times all four constraints on every data pin of both levels, and ``tests/block.test`` keeps it current. Its timing cases fail on a ``dom_and2_x1`` constraint at both corners: an input rising before its launching edge fails ``hold_falling`` (``tests/cases/block_early_input.sdc``), and an input falling after the next rising edge fails ``setup_rising`` (``tests/cases/block_late_input.sdc``).
    * - R8
      - A second keeper of doubled W at minimum L is 7.7 times stronger, so ``dom_and4_x1`` never evaluates at ss and the study would read the broken gate as a gain in critical charge.
      - medium
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-The second review found six cases by reading the plan. Each part that they touch is not built yet, so none could be simulated. Each case held for the plan as written. Its rule now stands in the description of its part (``doc/parts.md``) and the case has a ``review:`` row in ``signoff/pending``.
+The second review found six cases by reading the plan. Each part that they touch is not built yet, so none could be simulated. Each case held for the plan as written. Its rule now stands in the description of its part (``doc/parts.md``), and the case keeps a ``review:`` row in ``signoff/pending`` until a run shows it caught. S1 and S2 are caught by the block's timing cases.
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +77,11 @@ The second review found six cases by reading the plan. Each part that they touch
    * - S1
      - At ss, a first-level output that reaches the second gate just after ``CLK`` falls finds the foot off and the precharge on, so the second output stays 0. The plan's setup and hold do not cover a late rise, and OpenSTA follows the A to Y arc and finds no violation.
      - A setup of rising data against falling ``CLK`` and the matching hold.
-     - Characterisation and routed block parts.
+     - ``setup_falling`` and ``hold_falling`` in ``lib/``, timed by the block's OpenSTA report on level 2 from level 1. The case ``tests/cases/block_late_rise.sdc`` cuts the high phase to 0.15 ns and fails ``setup_falling`` at level 2 at tt and ss.
    * - S2
      - Inputs launched by default from the rising clock edge are checked against the wrong edges, so inputs that change during evaluation pass with large slack.
      - Inputs change only while ``CLK`` is low and are launched with ``set_input_delay -clock_fall``, min and max.
-     - Routed block part: one input changing too early and one too late, each of which must fail.
+     - ``block/block.sdc``, with the early and late input cases of ``tests/block.test``, which fail ``hold_falling`` and ``setup_rising``.
    * - S3
      - ``dom_ao22_x1`` shares ``dyn`` with two discharged inner nodes, as ``dom_and3_x1`` does, but only the AND3 and AND4 gates are checked, and the limit lets ``Y`` sit near 0.5 V, which can trip the next gate.
      - Every gate with series inputs is checked from discharged inner nodes, and a following domino gate must keep its output low.
@@ -117,7 +117,7 @@ The plan changed after the static cells were measured, and this review read the 
      - In ``dom_and2_x1`` with A = B = 1, once ``dyn`` has discharged, ``A`` falling at any time before ``CLK`` falls leaves ``Y`` at 1.20 V (schematic run at tt). A hold of falling data against the falling edge has no failure to find, and the ``arcs`` check, which makes every hold 30 % short, would fail on every data pin.
      - high
      - The second constraint is a hold against the rising edge, so an input that is high when ``CLK`` rises stays high until ``dyn`` has discharged. The block's early case is an input that rises before the falling edge that launches it.
-     - The Liberty holds ``hold_rising``, never a hold of falling data against the falling edge. The ``arcs`` check simulates the rising-edge pair again. It cannot simulate ``setup_falling`` and ``hold_falling`` (a ``tool:`` row in ``signoff/pending``), so ``tests/char.test`` runs each 5 ps either side (``setup-falling-pulse``, ``hold-falling-pulse``). The block's early and late cases come with the routed block part.
+     - The Liberty holds ``hold_rising``, never a hold of falling data against the falling edge. The ``arcs`` check simulates the rising-edge pair again. It cannot simulate ``setup_falling`` and ``hold_falling`` (a ``tool:`` row in ``signoff/pending``), so ``tests/char.test`` runs each 5 ps either side (``setup-falling-pulse``, ``hold-falling-pulse``). In the block's timing, the early case fails ``hold_falling`` and the late case ``setup_rising`` (``tests/block.test``).
    * - D2
      - PMOS diffusion 0.1 um from a cell's side, next to a mirrored copy, leaves two diffusions 0.20 um apart, under Act.b (0.21 um).
      - high
@@ -157,7 +157,7 @@ These faults were found by measurement alongside the same review, not by reading
      - A block row that starts with ``inv_x1`` or ``buf_x2`` broke NW.c six times and pSD.b once at 73 % utilisation, because PMOS diffusion sits close to the side and the NWell ends there.
      - high
      - Every row begins and ends with ``fill1`` as its end cell, and the sign-off configuration names it as the library's end cap.
-     - ``fill1`` is named as the end cap (``endcap`` in ``signoff/isdor.toml``). The ``routed`` check at high utilisation comes with the routed block part.
+     - ``fill1`` is named as the end cap (``endcap`` in ``signoff/isdor.toml``). The routed block of ``block/pnr.tcl`` at 70 % utilisation or more, with ``fill1`` at both ends of every row, and the ``routed`` check of ``signoff run`` on it.
    * - M3
      - An extracted ``sg13g2_inv_1`` driven by a straight ramp of 96.6 ps (20 % to 80 %) into 23.4 fF was 9 to 13 % faster than the kit's own Liberty at tt and ss, and within 1 % when a kit inverter loaded to the same slew drove it. Tables made with straight ramps would look about 10 % better than the kit's in the datasheet comparison.
      - medium

@@ -65,6 +65,12 @@ The input edges are not straight ramps. For each corner the characteriser first 
 
 The domino cells are characterised as clocked cells, and their Liberty model is described on their cell pages. `tap` and `fill1` have only their area and supply pins.
 
+## Routed block
+
+`block/tree.v` is a two-level tree of `dom_and2_x1`, 16 gates fed from the block's inputs and 8 on their outputs, with a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
+
+`block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a `dom_and2_x1` constraint arc, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
+
 ## Tools
 
 The build needs Magic 8.3.629, Netgen, KLayout, ngspice, Icarus Verilog, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the Debian packages and checks for the rest.
@@ -76,6 +82,6 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 On a fresh machine, these two commands do all the set-up:
 
     make          # builds every view of every drawn cell, the Liberty files and the Verilog models included
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit, device, characteriser and Verilog tests, and prints signoff/pending
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit, device, characteriser, Verilog and block tests, and prints signoff/pending
 
 The Verilog models need the typical Liberty, so `make` stops while `lib/isdor_tt_1p20V_25C.lib` is missing. `make test` fails when the Verilog build, the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.
