@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-The second review found six cases by reading the plan. Each part that they touch is not built yet, so none could be simulated. Each case held for the plan as written. Its rule now stands in the description of its part (``doc/parts.md``), and the case keeps a ``review:`` row in ``signoff/pending`` until a run shows it caught. S1 and S2 are caught by the block's timing cases.
+The second review found six cases by reading the plan, at a time when none of the parts they touch was built, so none could be simulated then. Each case held for the plan as written. Its rule now stands in the description of its part (``doc/parts.md``), and the case keeps a ``review:`` row in ``signoff/pending`` until a run shows it caught. S1 and S2 are caught by the block's timing cases.
 
 .. list-table::
    :header-rows: 1

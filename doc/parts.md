@@ -8,14 +8,6 @@ These parts of the library are not built yet. Each has rows in `signoff/pending`
 
 Charge sharing is checked on every gate with series inputs, `dom_ao22_x1` included, by the `sharing` bench. It starts with every inner node discharged, as a previous cycle leaves them when the upper inputs were off, and then raises the upper inputs while `CLK` is high. The limit is not the output inverter's switching point. A following domino gate with its other inputs enabling must keep its own output low, at both CI corners. A gate that fails gets a precharge device on the inner node next to `dyn`. The bench has a stage for `dom_and2_x1` only, and each release gate adds its own.
 
-## Characterisation
-
-Each data pin gets four constraints against `CLK`. A falling input must settle before `CLK` rises (setup against the rising edge), and an input that is high when `CLK` rises must stay high until `dyn` has discharged (hold against the rising edge). Once `dyn` is low, a later fall changes nothing, so there is no hold of falling data against the falling edge. A rising input must arrive early enough before `CLK` falls that `Y` still completes a full pulse (setup against the falling edge), and the matching hold keeps an input that rises for the next cycle from rising before `CLK` has fallen, since the evaluation still under way would take it. All four are found by bisection in our bench, and `signoff` simulates them again. Without the rising-data setup, a first-level output that reaches the second level just after `CLK` falls leaves the second output at 0, and OpenSTA, which follows the A to Y arc, finds no violation.
-
-## Routed block
-
-Block inputs change only while `CLK` is low. The SDC launches them from the falling clock edge with `set_input_delay -clock_fall`, min and max, so that setup is checked against the next rising edge and hold against the falling edge that launched them. The block's tests include one input that changes too early and one that changes too late, and each must fail timing.
-
 ## Upset study
 
 For the `kg` strike, the input next to `dyn` is held at the noise voltage, the other inputs in its series path are held high and parallel branches are held off, so that the noise has a path to VSS while the keeper is off. A test removes the keeper and shows that `dyn` discharges under that noise.
