@@ -166,7 +166,7 @@ proc char::main {argv} {
             lappend corner_cells $cell
         }
         set file [spec::lib_name $corner]
-        liberty::write [file join $out $file] [file rootname $file] $corner $grid [dict get $drivers $corner_name] $corner_cells
+        liberty_writer::write [file join $out $file] [file rootname $file] $corner $grid [dict get $drivers $corner_name] $corner_cells
 
         set seconds 0.0
         dict for {folder time} $spice::durations {

@@ -1,14 +1,14 @@
 # Writes one corner's Liberty file from the characterised cells, in the kit's units and with its
 # thresholds, and with the corner's driver waveforms named on every input pin.
 
-namespace eval liberty {
+namespace eval liberty_writer {
     variable max_capacitance 0.3
     variable max_transition 2.5074
     variable rise_waveform kit_inverter_rise
     variable fall_waveform kit_inverter_fall
 }
 
-proc liberty::number {value} {
+proc liberty_writer::number {value} {
     set text [format %.6g $value]
     if {$text eq "-0"} {
         set text 0
@@ -16,11 +16,11 @@ proc liberty::number {value} {
     return $text
 }
 
-proc liberty::numbers {values} {
+proc liberty_writer::numbers {values} {
     return [join [lmap value $values {number $value}] ", "]
 }
 
-proc liberty::quoted_rows {rows indent} {
+proc liberty_writer::quoted_rows {rows indent} {
     set lines {}
     foreach row $rows {
         lappend lines "$indent  \"[numbers $row]\""
@@ -29,14 +29,14 @@ proc liberty::quoted_rows {rows indent} {
 }
 
 # A table group: name (template) { values (...); }, with rows over index_1
-proc liberty::table {name template rows indent} {
+proc liberty_writer::table {name template rows indent} {
     set text "$indent$name ($template) \{\n"
     append text "$indent  values ( \\\n[quoted_rows $rows "$indent  "] \\\n$indent  );\n"
     append text "$indent\}\n"
     return $text
 }
 
-proc liberty::header {name corner grid drivers cells} {
+proc liberty_writer::header {name corner grid drivers cells} {
     variable rise_waveform
     variable fall_waveform
     variable max_transition
@@ -94,11 +94,11 @@ proc liberty::header {name corner grid drivers cells} {
     return $text
 }
 
-proc liberty::power_pins {} {
+proc liberty_writer::power_pins {} {
     return "    pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : VDD;\n    \}\n    pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    \}\n"
 }
 
-proc liberty::leakage {states} {
+proc liberty_writer::leakage {states} {
     set text ""
     set total 0.0
     foreach {when watts} $states {
@@ -111,7 +111,7 @@ proc liberty::leakage {states} {
     return $text
 }
 
-proc liberty::input_pin {pin capacitance {extra ""}} {
+proc liberty_writer::input_pin {pin capacitance {extra ""}} {
     variable rise_waveform
     variable fall_waveform
     set text "    pin ($pin) \{\n      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
@@ -126,13 +126,13 @@ proc liberty::input_pin {pin capacitance {extra ""}} {
     return $text
 }
 
-proc liberty::output_start {pin function} {
+proc liberty_writer::output_start {pin function} {
     variable max_capacitance
     return "    pin ($pin) \{\n      direction : output;\n      function : \"$function\";\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      max_capacitance : [number $max_capacitance];\n"
 }
 
 # A timing group: attributes as a list of key value, then tables as name rows
-proc liberty::timing {related attributes tables template} {
+proc liberty_writer::timing {related attributes tables template} {
     set text "      timing () \{\n        related_pin : \"$related\";\n"
     foreach {key value} $attributes {
         append text "        $key : $value;\n"
@@ -144,7 +144,7 @@ proc liberty::timing {related attributes tables template} {
     return $text
 }
 
-proc liberty::internal_power {related tables template} {
+proc liberty_writer::internal_power {related tables template} {
     set text "      internal_power () \{\n"
     if {$related ne ""} {
         append text "        related_pin : \"$related\";\n"
@@ -156,7 +156,7 @@ proc liberty::internal_power {related tables template} {
     return $text
 }
 
-proc liberty::static_cell {cell} {
+proc liberty_writer::static_cell {cell} {
     set description [dict get $cell description]
     set input [dict get $description input]
     set output [dict get $description output]
@@ -180,7 +180,7 @@ proc liberty::static_cell {cell} {
 # A domino cell as Liberty sees it: a latch open while CLK is high, whose stored value is the
 # discharged dynamic node. The output is CLK & IQ, so it falls at precharge, and a data input
 # that falls while CLK is high changes nothing, as the discharged node cannot follow it.
-proc liberty::domino_cell {cell} {
+proc liberty_writer::domino_cell {cell} {
     set description [dict get $cell description]
     set clock [dict get $description clock]
     set data [dict get $description data]
@@ -222,11 +222,11 @@ proc liberty::domino_cell {cell} {
     return $text
 }
 
-proc liberty::physical_cell {cell} {
+proc liberty_writer::physical_cell {cell} {
     return "  cell ([dict get $cell name]) \{\n    area : [number [dict get $cell area]];\n[power_pins]  \}\n"
 }
 
-proc liberty::write {path name corner grid drivers cells} {
+proc liberty_writer::write {path name corner grid drivers cells} {
     variable max_transition [lindex [dict get $grid slews] end]
     set text [header $name $corner $grid $drivers [lmap cell $cells {dict get $cell name}]]
     foreach cell $cells {
