@@ -22,7 +22,7 @@ KIT_DRIVER := sg13g2_inv_1
 # KLayout's Python, for the block's GDS
 PYTHON_EXE ?= python3
 
-.PHONY: all setup views lib verilog block block-timing update signoff check-template check-devices test clean
+.PHONY: all setup views lib verilog block block-timing upset update signoff check-template check-devices test clean
 
 all: views lib verilog block
 
@@ -65,6 +65,10 @@ block-timing: build/block/timing.rpt
 
 build/block/timing.rpt: block/sta.tcl block/block.sdc $(BLOCK_ROUTED) lib/isdor_tt_1p20V_25C.lib lib/isdor_ss_1p08V_125C.lib
 	sta -no_init -no_splash -exit block/sta.tcl
+
+# The upset study alone, at tt and ss, on the netlists of signoff extract
+upset: views
+	signoff sim signoff/isdor.toml upset
 
 # Copies the rebuilt views over the committed ones, after a change to a cell
 update: views lib

@@ -34,7 +34,7 @@ First review
      - Holding every gate in one circuit makes the upset study take about 20 minutes per corner, and two ngspice threads per run oversubscribe a 2-core machine.
      - high
      - One session per corner, each gate its own circuit, a log-scale search of 11 halvings at a 5 ps step, and ``num_threads=1`` in every deck.
-     - Comes with the upset study part: its printed transient count and time per corner, and a 1 ps against 5 ps comparison at one point.
+     - The ``upset`` bench (``upset/study.tcl``) runs one ngspice session per corner, each gate and keeper sizing a circuit of its own, with ``num_threads=1``, and prints its transients and time per corner (270 transients in 53.8 s at tt and 263 in 47.9 s at ss for ``dom_and2_x1`` and the reference, in ``signoff run``). At tt it searches the critical charge of ``dyn`` in evaluate hold again at a 1 ps step and stops when the two differ by more than 2 % (7.80 against 7.82 fC).
    * - R5
      - With only the central cells, an OR level needs ``inv_x1`` before a second ``dom_and2_x1``, which then sees a falling input during evaluation and computes a wrong result that neither ``routed`` nor OpenSTA checks.
      - medium
@@ -54,17 +54,17 @@ First review
      - A second keeper of doubled W at minimum L is 7.7 times stronger, so ``dom_and4_x1`` never evaluates at ss and the study would read the broken gate as a gain in critical charge.
      - medium
      - The second sizing doubles W at the drawn L. A sizing that stops evaluation is reported as such, with no delay and no charge.
-     - Comes with the upset study part: a test with a keeper strong enough to stop evaluation, which must be reported as not evaluating.
+     - ``keeper-strong`` in ``tests/upset.test``: a copy of the extracted ``dom_and2_x1`` with a 3.0 by 0.13 um keeper gives no evaluate delay at ss, and ``keeper-drawn`` gives the drawn keeper's 458 ps. The study then prints "does not evaluate" and gives that sizing no charge.
    * - R9
      - A strike that raises ``kg`` only turns the keeper off. With the stack off, ``Y`` moves by millivolts, so a third of the searches read above 200 fC.
      - medium
      - ``kg`` is struck with the input next to ``dyn`` at a stated noise voltage, and the plain ``kg`` strike is reported as not an upset site, with the time the keeper stays off.
-     - Comes with the upset study part: its output for ``kg`` in both forms on ``dom_and2_x1``.
+     - The ``upset`` bench's output for ``dom_and2_x1``: with ``A`` low, 200 fC on ``kg`` does not upset the gate and holds the keeper off for 402 ps at tt and 506 ps at ss, and it is reported as not an upset site. With ``A`` at the noise voltage, ``kg`` upsets at 24.5 fC at tt and 14.5 fC at ss.
 
 Second review
 -------------
 
-The second review found six cases by reading the plan, at a time when none of the parts they touch was built, so none could be simulated then. Each case held for the plan as written. Its rule now stands in the description of its part (``doc/parts.md``), and the case keeps a ``review:`` row in ``signoff/pending`` until a run shows it caught. S1 and S2 are caught by the block's timing cases.
+The second review found six cases by reading the plan, at a time when none of the parts they touch was built, so none could be simulated then. Each case held for the plan as written. Its rule stood in the description of its part (``doc/parts.md``), and the case kept a ``review:`` row in ``signoff/pending`` until a run showed it caught. S1 and S2 are caught by the block's timing cases and S4 to S6 by the upset study. S3 waits for the release gates.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +89,15 @@ The second review found six cases by reading the plan, at a time when none of th
    * - S4
      - The noisy ``kg`` strike on an AND gate raises only the input next to ``dyn`` while the other series inputs are off, so no path to VSS exists and the gate always looks safe.
      - The noisy input's series partners are held high and parallel branches off, and a test shows ``dyn`` discharging under the noise with the keeper removed.
-     - Upset study part.
+     - The ``upset`` bench holds ``B`` high for the ``kg`` strike on ``dom_and2_x1`` (the ``gates`` table of ``upset/upset.tcl`` names each gate's series partners and parallel branches), and its run with the keeper removed shows ``dyn`` at 0 V with ``A`` at the noise voltage at both corners.
    * - S5
      - Both studied states hold ``Y`` low. With the stack conducting, ``Y`` is high and held by the output PMOS, which may need less charge to upset.
      - A third state with the stack conducting, struck the other way, and the least charge over all states held to the target.
-     - Upset study part.
+     - The evaluate-on state of the ``upset`` bench, with ``dyn`` struck up and ``Y`` and ``kg`` down. On ``dom_and2_x1`` it gives 44.1 and 48.9 fC at tt, so it sets none of the rows. ``least-first`` and ``least-last`` in ``tests/upset.test`` pick the least of unequal states in both orders.
    * - S6
      - A gate that misses its critical-charge target is only printed, so the pending list can empty and a release be cut with an unmet margin.
      - Each missed target is a row in ``signoff/pending`` by gate, node, state and corner, and CI fails on a miss with no row.
-     - Upset study part.
+     - The 18 ``*_qcrit_vs_kit`` rows of the specification are judged by ``signoff run``, which fails on a missed row that has no pending row. The three rows of ``dom_and2_x1`` miss and stand in ``signoff/pending`` with their ratios at both corners, the state that sets each one and its cause. The other 15 stand there until their cells are drawn.
 
 Review of the changes after the static cells
 --------------------------------------------
@@ -132,7 +132,7 @@ The plan changed after the static cells were measured, and this review read the 
      - In the third upset state ``Y`` also falls at every precharge, so if ``CLK`` falls within 2 ns of the strike, every charge reads as an upset and the search returns 0.1 fC.
      - medium
      - ``CLK`` stays high for 2 ns plus the ``CLK`` to ``Y`` delay after the strike, and a run with zero charge must show no upset in every state.
-     - Comes with the upset study part: its zero-charge runs, printed with the results.
+     - The ``upset`` bench holds ``CLK`` high to the end of every evaluate run, 2 ns after the strike, and starts every state with a run with no charge, which must not upset and must find every node within 10 % of its held rail. Those runs are printed with the results at both corners.
 
 Measurements taken with that review
 -----------------------------------
@@ -177,7 +177,7 @@ These faults were found by measurement alongside the same review, not by reading
      - On a schematic stand-in of ``dom_and2_x1``, the ``kg`` strike with ``A`` at 0.3 V (tt) or 0.27 V (ss) read above 200 fC, because the stack leaked too little to move ``dyn`` (14 mV) while the keeper was off. The study would report no figure for ``kg``.
      - medium
      - The noise voltage lies between the level where the keeper-off gate first loses ``dyn`` (about 0.5 V on the stand-in at tt) and the level where the keeper itself gives way, and both levels are printed. N4 sets one value per CI corner.
-     - Comes with the upset study part: the two levels per corner and the run with the keeper removed.
+     - The ``upset`` bench prints both ends of each window at each corner (0.403 to 0.563 V at tt and 0.390 to 0.521 V at ss for the drawn ``dom_and2_x1``), and a run with the keeper removed shows ``dyn`` at 0 V 2 ns after the strike time with ``A`` at the noise voltage. ``kg`` then upsets at 24.5 and 14.5 fC, not above 200 fC.
 
 Review of the changes after the second probes
 ---------------------------------------------
@@ -212,9 +212,34 @@ The plan changed again after those measurements, and this review read the change
      - On a stand-in, the noise window of the ``kg`` strike was 0.425 to 0.576 V at tt and 0.418 to 0.524 V at ss, so 0.55 V, inside the tt window, upsets the gate at ss with no strike.
      - medium
      - The template holds one noise voltage per CI corner, inside the overlap of every gate's window at that corner for both keeper sizings. The study prints the windows and fails when a value lies outside one or an overlap is empty.
-     - Comes with the upset study part: the windows and the zero-charge runs at both corners.
+     - ``upset_noise_v`` in ``tech/template.tcl`` (0.50 V at tt, 0.47 V at ss). The ``upset`` bench prints every window and their overlap and stops when the noise voltage lies outside a window or the windows do not overlap. ``tests/upset.test`` holds that check with a noise voltage 0.1 mV under and over a window, a narrower window given first and last, and two windows that do not overlap.
    * - N5
      - The kit ships no Liberty at sf or fs, so the ``sg13g2_inv_1`` cross-check at one table point per corner cannot run under ``make corners``.
      - low
      - The cross-check runs at tt and ss in CI and at ff under ``make corners``, and sf and fs are written down as not compared.
      - Comes with the characterisation and corners parts: the output of ``make corners``.
+
+Review of the changes after the central block
+---------------------------------------------
+
+This review read the changes to the constraint search and the upset study after the central cells, the block and a first measurement of the drawn ``dom_and2_x1``'s critical charges. Rows T2 (the cost of the constraint search) and T3 (sizing for the evaluate-on state) belong to the parts that change the characteriser and resize the gate, and are added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - Every ``dyn`` row is structurally short (0.18 at ss, 0.15 at tt, at best 0.34 with a short keeper), so with binding rows no release is cut, and a row that passes and later drops to 0.98 fails CI.
+     - high
+     - The rows stay binding and pending, so a lost margin shows in the change that lost it and no release is cut with an unmet margin. After three recorded design attempts a row may get the command's ``out_of_reach`` record, which lets a measured, unmet row stand at a release while it stays pending and printed.
+     - The ``spec`` check of ``signoff run`` on the ``upset`` bench, and ``signoff/pending``, where ``dom_and2_x1_dyn_qcrit_vs_kit`` stands at 0.150 (tt) and 0.182 (ss). No design attempt is recorded yet, so no row has ``out_of_reach``.
+   * - T4
+     - ``signoff`` puts the corner's models, temperature and supply into a deck's main circuit only. A circuit loaded with ``source`` ran at 27 C and its own 1.2 V while the main circuit ran at 125 C, and no guard fired, so ss rows would read 0.85 where the gate gives 0.53.
+     - high
+     - The study is a ``command`` bench whose every circuit includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and each circuit prints the temperature and supply of its operating point, which the study holds to ``SIGNOFF_TEMP`` and ``SIGNOFF_VDD``.
+     - ``session-wrong-temperature`` in ``tests/upset.test`` loads a circuit without the corner's temperature into a real session at ss, which runs at 27 C and must fail, and ``conditions-wrong-temperature`` and ``conditions-wrong-supply`` do the same on printed output. Every circuit line of the ``upset`` bench's log shows 25.00 C and 1.2000 V at tt, and 125.00 C and 1.0800 V at ss.

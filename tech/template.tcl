@@ -64,6 +64,14 @@ namespace eval template {
     variable vdd_typical 1.2
     variable vdd_slow 1.08
 
+    # upset study: time constants of the double-exponential strike current, s
+    variable upset_rise_tau 20e-12
+    variable upset_fall_tau 150e-12
+
+    # upset study: level of the input next to dyn for the kg strike, V, one per CI corner.
+    # Each must lie inside the noise window of every domino gate and keeper sizing at its corner.
+    variable upset_noise_v {tt 0.50 ss 0.47}
+
     # Magic's internal grid for this kit, used in the .mag files
     variable mag_units_per_um 200
 }

@@ -47,15 +47,36 @@ The sign-off command only checks that each delay lies within its table. `check/v
 
 ## Benches
 
-The sign-off configuration holds three benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit` and `sharing`, whose figures the locked specification bounds. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
+The sign-off configuration holds four benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit`, `sharing` and `upset`, whose figures the locked specification bounds. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
 
 | Bench | Deck | What it measures |
 |---|---|---|
 | `kit` | `benches/kit.sp` | each cell against its nearest `sg13g2_stdcell` cell in an FO4 stage, delay and energy, and the clock energy of the domino cells |
 | `sharing` | `benches/sharing.sp` | charge sharing of each series domino gate, as the rise of a following gate's output |
 | `keeper` | `benches/keeper.sp` | the evaluate delay of `dom_and2_x1` against its keeper with the slowest input edge of the table |
+| `upset` | `upset/study.tcl` (a command) | the critical charge of `dyn`, `Y` and `kg` of each domino cell, against the output of `sg13g2_inv_1` |
 
 The `kit` bench also runs a reference `sg13g2_inv_1` at one point of the kit's own Liberty, and `tests/kit.test` holds that delay to the kit's typical and slow Liberty within 3 %, and the domino clock energy to the `CLK` pin capacitance times the supply voltage squared. The layout faults of `dom_and2_x1` are patches under `tests/faults/`, which the command plants one at a time.
+
+## Upset study
+
+The `upset` bench finds how much charge a particle strike must deposit on a node of a domino cell to flip its output, and compares that with the output of the kit's `sg13g2_inv_1`. `make upset` runs it alone (`signoff sim signoff/isdor.toml upset`), and `signoff run` runs it at tt and ss. Each corner is one ngspice session, which `upset/study.tcl` drives through a pipe. The reference and every gate with every keeper sizing are circuits of their own, and each of them includes the corner's header and netlist itself, because a circuit loaded later in a session would otherwise run at 27 C and its own supply. Every circuit prints the temperature and supply of its operating point, and the study stops when they differ from the corner's.
+
+A strike is a double-exponential current with 20 ps and 150 ps time constants (`tech/template.tcl`), with the sense that moves the node away from its held level. An upset is `Y` crossing half the supply within 2 ns of the strike. The search runs on a log scale from 0.1 to 200 fC in 11 halvings, with a 5 ps maximum step, and a node that survives 200 fC is reported as "> 200". The gate drives the `A` pins of four copies of itself, whose other inputs enable them, and is struck on `dyn`, `Y` and `kg` in three states:
+
+| State | `CLK` | `A` | `B` | `dyn` | `Y` | Strike at |
+|---|---|---|---|---|---|---|
+| precharge hold | low | low | low | high | low | 0.3 ns |
+| evaluate hold | high | low | high | high, pinned by `.ic` | low | 1 ns |
+| evaluate on | high | high | high | low | high | 0.5 ns |
+
+Every state first gets a run with no charge, in which every node must sit within 10 % of the supply of its held level when the strike would come, and which must not upset. `CLK` stays high to the end of every evaluate run, so a precharge never falls inside the 2 ns.
+
+With the stack off, a strike on `kg` only switches the keeper off for a while, and nothing discharges `dyn`, so that strike is reported as not an upset site, with the time that `kg` stays above half the supply. `kg` is struck a second time with `A` held at the noise voltage of the corner (`upset_noise_v` in the template, 0.50 V at tt and 0.47 V at ss) and `B` high. The noise voltage must lie in each gate's window, from the least `A` level at which the gate with its keeper removed loses `dyn` within the run, to the least level at which the gate with its keeper loses it with no strike at all. The study prints every window and stops when the noise voltage lies outside one. A run with the keeper removed shows `dyn` discharging at the noise voltage.
+
+Every gate is studied with its keeper as drawn and with twice its W at the drawn L, which is made by editing the keeper's line in a copy of the extracted netlist, so that the copy keeps the drawn parasitics. For each sizing the study also gives the evaluate delay from `A` rising over 2.507 ns (20 % to 80 %) to `Y`, and a sizing with which the gate never evaluates is reported as such, with no delay and no charge. The figure of each specification row, `upset.CELL_NODE_qcrit_ratio`, is the node's least critical charge over the states, with the drawn keeper, divided by the reference's in its weaker state at the same corner. The study also prints the least distance between the drain diffusions of each pair of the three nodes (`upset/spacing.tcl`, on the cell's GDS).
+
+The study checks itself as it goes. The injected charge of three pulses must come within 0.5 % of what was asked, and at tt one critical charge is searched again at a 1 ps step and must come within 2 % of the 5 ps figure. `tests/upset.test` holds the reference held low to a hand calculation, and `tests/spacing.test` holds the spacings to a second measurement with KLayout. The per-cell tables are on the cell pages, and every row that misses its target stands in `signoff/pending` with its ratios and cause.
 
 ## Characterisation
 
@@ -82,6 +103,6 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 On a fresh machine, these two commands do all the set-up:
 
     make          # builds every view of every drawn cell, the Liberty files and the Verilog models included
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml, the device check, the template, kit, device, characteriser, Verilog and block tests, and prints signoff/pending
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml (the upset study included), the device check, the template, kit, device, characteriser, Verilog, block, upset and spacing tests, and prints signoff/pending
 
 The Verilog models need the typical Liberty, so `make` stops while `lib/isdor_tt_1p20V_25C.lib` is missing. `make test` fails when the Verilog build, the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.

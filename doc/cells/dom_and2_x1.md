@@ -29,7 +29,7 @@ The cell is 8 sites wide (3.84 by 3.36 um, 12.902 um2). That is 1.42 times the 9
 
 The stack fills the NMOS band (1.04 um). Only the rising output matters for the evaluate delay, so the output inverter is skewed towards its PMOS, and its NMOS is small to keep the load on `dyn` down.
 
-The keeper is long and narrow, 0.3 by 0.83 um, because the stack must win against it at ss with the slowest input edge of the table. With `A` rising over 2.507 ns (20 % to 80 %) and `Y` driving four `A` pins, the `keeper` bench gives 458.8 ps from `A` to `Y` at ss, with `Y` crossing half supply while `A` is at 0.61 of the supply, and 265.1 ps at tt (`signoff sim signoff/isdor.toml keeper`). A one-off ngspice run at ss on a copy of the extracted netlist, with only the keeper's line edited, gave 669 ps for twice the width at the same length and 1090 ps for a 0.3 by 0.13 um keeper. The longer keeper is the cheaper way to a fast gate, and the second keeper sizing of the upset study (twice the width) still evaluates.
+The keeper is long and narrow, 0.3 by 0.83 um, because the stack must win against it at ss with the slowest input edge of the table. With `A` rising over 2.507 ns (20 % to 80 %) and `Y` driving four `A` pins, the `keeper` bench gives 458.8 ps from `A` to `Y` at ss, with `Y` crossing half supply while `A` is at 0.61 of the supply, and 265.1 ps at tt (`signoff sim signoff/isdor.toml keeper`). A one-off ngspice run at ss on a copy of the extracted netlist, with only the keeper's line edited, gave 1090 ps for a 0.3 by 0.13 um keeper. The upset study's second sizing, twice the width at the same length, evaluates in 671.1 ps at ss. The longer keeper is the cheaper way to a fast gate.
 
 ## Layout
 
@@ -55,6 +55,42 @@ All figures are from `signoff run signoff/isdor.toml` on the extracted netlists.
 The clock energy is the cell's own supply energy over an idle cycle plus the supply voltage times the charge into `CLK` on its rising edge. The `run-clock-energy` test holds it to the `CLK` pin capacitance times the supply voltage squared, where the capacitance comes from a slow ramp on the extracted netlist (2.22 fF at tt, so 3.20 fJ). The evaluate delay meets the locked limit at both corners and misses the 0.85 aim. Its energy per output cycle is about 17 % above the kit cell's, because every evaluation discharges `dyn` and every precharge charges it again, on top of the output stage.
 
 Charge sharing is small. The sharing event (see `benches/sharing.sp`) moves `dyn` by a few millivolts, because `n1` is a 0.18 um strip of diffusion between `Xa` and `Xb`, and the figure is set by the `CLK` edge coupling into the next gate's output rather than by the sharing itself.
+
+## Upset study
+
+These figures come from the `upset` bench of `signoff run signoff/isdor.toml` at tt and ss, on the extracted netlist, in the change that added the study. Critical charges are in fC, for the drawn keeper (0.3 / 0.83 um) and for twice its width at the same length. "> 200" means that the node survived the largest charge of the search.
+
+| Node | State | tt, drawn | tt, doubled | ss, drawn | ss, doubled |
+|---|---|---|---|---|---|
+| `dyn` | precharge hold | 30.1 | 33.6 | 20.3 | 22.8 |
+| `dyn` | evaluate hold | 7.82 | 11.6 | 6.10 | 8.97 |
+| `dyn` | evaluate on | 44.1 | 44.6 | 28.7 | 29.0 |
+| `Y` | precharge hold | 28.2 | 28.2 | 17.6 | 17.6 |
+| `Y` | evaluate hold | 30.6 | 30.2 | 19.0 | 18.7 |
+| `Y` | evaluate on | 48.9 | 48.9 | 31.3 | 31.3 |
+| `kg` | precharge hold | > 200 | > 200 | > 200 | > 200 |
+| `kg` | evaluate hold, `A` low | > 200 | > 200 | > 200 | > 200 |
+| `kg` | evaluate hold, `A` at the noise voltage | 24.5 | 71.1 | 14.5 | 65.3 |
+| `kg` | evaluate on | > 200 | > 200 | > 200 | > 200 |
+| `sg13g2_inv_1` output | held high, held low | 52.3, 65.6 | | 33.5, 39.4 | |
+
+| Row | tt | ss |
+|---|---|---|
+| `dom_and2_x1_dyn_qcrit_vs_kit` | 0.150 | 0.182 |
+| `dom_and2_x1_y_qcrit_vs_kit` | 0.540 | 0.524 |
+| `dom_and2_x1_kg_qcrit_vs_kit` | 0.469 | 0.432 |
+
+All three rows miss the target of 1.0 and stand in `signoff/pending`. `dyn` in evaluate hold is held only by the keeper, which the stack must be able to overpower, so no sizing of this skeleton closes it, and doubling the keeper only takes it from 6.10 to 8.97 fC at ss. `Y` is held low by the output inverter's 0.3 um NMOS in precharge and evaluate hold, and a wider NMOS is the fix there. `kg` matters only together with noise on `A`: once the strike switches the keeper off, the stack, partly on at the noise voltage, takes `dyn` away. The doubled keeper passes that row at both corners, but it costs a lot of speed at the slowest input edge:
+
+| Figure | tt, drawn | tt, doubled | ss, drawn | ss, doubled |
+|---|---|---|---|---|
+| Evaluate delay, `A` over 2.507 ns (20 % to 80 %) into four `A` pins | 265.0 ps | 468.8 ps | 458.5 ps | 671.1 ps |
+| Noise window on `A` | 0.403 to 0.563 V | 0.403 to 0.630 V | 0.390 to 0.521 V | 0.390 to 0.586 V |
+| Time that 200 fC on `kg` holds the keeper off, evaluate hold | 402 ps | 425 ps | 506 ps | 529 ps |
+
+The noise voltages of the template, 0.50 V at tt and 0.47 V at ss, lie inside both windows at their corner. With the keeper removed and `A` at the noise voltage, `dyn` is at 0 V 2 ns after the strike time at both corners, so the noise has a path to `VSS` while the keeper is off.
+
+The least distances between the drain diffusions of the three nodes, from the cell's GDS, are 1.63 um from `dyn` to `Y`, 0.62 um from `dyn` to `kg` and 0.67 um from `Y` to `kg`. The closest pair is the `dyn` drain of `Xa` and the `kg` drain of `Xfbn`, which sit side by side in the NMOS band, so a strike between them can charge both.
 
 ## Liberty
 
