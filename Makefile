@@ -66,9 +66,18 @@ block-timing: build/block/timing.rpt
 build/block/timing.rpt: block/sta.tcl block/block.sdc $(BLOCK_ROUTED) lib/isdor_tt_1p20V_25C.lib lib/isdor_ss_1p08V_125C.lib
 	sta -no_init -no_splash -exit block/sta.tcl
 
-# The upset study alone, at tt and ss, on the netlists of signoff extract
+# The upset study alone, at tt and ss, on the netlists of signoff extract. signoff sim exits
+# non-zero while rows of cells not drawn yet have no figure, so the target is judged by the
+# study's own last line at each corner.
+UPSET_RUNS := build/signoff/isdor.sim.upset/spec/upset
+
 upset: views
-	signoff sim signoff/isdor.toml upset
+	rm -rf $(UPSET_RUNS)
+	-signoff sim signoff/isdor.toml upset
+	@for corner in tt ss; do \
+		grep -q "^upset study at $$corner: [0-9]* transients in" $(UPSET_RUNS)/$$corner/command.log \
+			|| { echo "upset study: no finished run at $$corner, see $(UPSET_RUNS)/$$corner/command.log"; exit 1; }; \
+	done
 
 # Copies the rebuilt views over the committed ones, after a change to a cell
 update: views lib

@@ -24,16 +24,6 @@ proc study::setting {name} {
     return $::env($name)
 }
 
-proc study::read_file {path what} {
-    if {![file exists $path]} {
-        error "$what $path is missing"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 proc study::write_file {path text} {
     set out [open $path w]
     puts $out $text
@@ -223,13 +213,13 @@ proc study::print_table {gate sizing charges} {
 
 proc study::main {} {
     set corner [setting SIGNOFF_CORNER]
-    set vdd [upset::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
-    set temp [upset::number [setting SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set vdd [spec::number [setting SIGNOFF_VDD] SIGNOFF_VDD]
+    set temp [spec::number [setting SIGNOFF_TEMP] SIGNOFF_TEMP]
     set header [setting SIGNOFF_HEADER]
     set netlist_path [setting SIGNOFF_NETLIST]
     set folder [file join [setting SIGNOFF_DIR] study]
-    read_file $header "the corner's header"
-    set netlist [read_file $netlist_path "the bench's netlist"]
+    spec::read_text $header "the corner's header"
+    set netlist [spec::read_text $netlist_path "the bench's netlist"]
 
     if {![dict exists $template::upset_noise_v $corner]} {
         error "tech/template.tcl gives no noise voltage for the corner $corner"

@@ -5,6 +5,7 @@
 
 set upset_folder [file dirname [file normalize [info script]]]
 source [file join [file dirname $upset_folder] char spice.tcl]
+source [file join [file dirname $upset_folder] char spec.tcl]
 source [file join [file dirname $upset_folder] tech template.tcl]
 
 namespace eval upset {
@@ -69,14 +70,6 @@ namespace eval upset {
 }
 
 # ---------------------------------------------------------------- numbers
-
-proc upset::number {text what} {
-    set text [string trim $text]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what is not a number: \"$text\""
-    }
-    return [expr {double($text)}]
-}
 
 # A SPICE value with an optional scale suffix, as {mantissa suffix}
 proc upset::spice_value {text} {
@@ -424,7 +417,7 @@ proc upset::measures {lines} {
             if {[dict exists $found $name]} {
                 error "ngspice printed $name twice"
             }
-            dict set found $name [number $value "ngspice's $name"]
+            dict set found $name [spec::number $value "ngspice's $name"]
         }
     }
     return $found
@@ -442,7 +435,7 @@ proc upset::conditions {lines} {
     set temps {}
     foreach line $lines {
         if {[regexp {Doing analysis at TEMP = (\S+)} $line -> temp]} {
-            lappend temps [number $temp "the analysis temperature"]
+            lappend temps [spec::number $temp "the analysis temperature"]
         }
     }
     if {[llength $temps] != 1} {
