@@ -435,6 +435,57 @@ test reference-hand-half {the hand calculation tells a doubled or halved charge 
         [expr {abs([upset::measure [study_figures tt] reference_high_fc] / $hand - 1) > 0.15}]
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- the study's inputs
+
+# Runs the study with the given settings in place of signoff's, and returns its last line
+proc study_run {settings} {
+    set folder [file join $::run_folder study_inputs]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    write_header $header tt 25 1.2
+    set environment [dict create SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 25 SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST $::extracted SIGNOFF_DIR $folder]
+    dict for {name value} $settings {
+        if {$value eq ""} {
+            dict unset environment $name
+        } else {
+            dict set environment $name $value
+        }
+    }
+    set saved [array get ::env]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $environment
+    set code [catch {exec [info nameofexecutable] [file join $::root upset study.tcl] 2>@1} output]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    return [list $code [lindex $lines end]]
+}
+
+test study-no-setting {the study outside signoff, with no corner given, fails} -body {
+    study_run {SIGNOFF_CORNER ""}
+} -result {1 {upset study FAILED: SIGNOFF_CORNER is not set: the study runs as a command bench of signoff}}
+
+test study-garbled-supply {a supply that is no number fails} -body {
+    study_run {SIGNOFF_VDD 1.2V}
+} -result {1 {upset study FAILED: SIGNOFF_VDD is not a number: "1.2V"}}
+
+test study-no-noise-voltage {a corner with no noise voltage in the template fails} -body {
+    study_run {SIGNOFF_CORNER nokit}
+} -result {1 {upset study FAILED: tech/template.tcl gives no noise voltage for the corner nokit}}
+
+test study-no-netlist {a missing netlist fails} -body {
+    lindex [study_run [list SIGNOFF_NETLIST [file join $run_folder no_such.spice]]] 1
+} -match glob -result {upset study FAILED: the bench's netlist */no_such.spice is missing}
+
+test study-no-reference {a netlist without the reference inverter fails} -body {
+    study_run {}
+} -result {1 {upset study FAILED: the bench's netlist holds no sg13g2_inv_1}}
+
 # ---------------------------------------------------------------- window and keeper time against plain decks
 
 # A batch deck of its own for the drawn dom_and2_x1 at tt in the evaluate hold state, with A at a
