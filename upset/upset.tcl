@@ -251,7 +251,7 @@ proc upset::held {state} {
     return {dyn high y low kg low}
 }
 
-# Net of the instance line for each port: the gate under test or one of its loads
+# The instance line of a subcircuit with each port on its net, for the gate under test or a load
 proc upset::instance {instance ports subckt connections} {
     set nets {}
     foreach port $ports {
