@@ -20,10 +20,7 @@ proc constant_probe {outcome value} {
 }
 
 proc read_case {name} {
-    set in [open [file join $::cases $name]]
-    set text [read $in]
-    close $in
-    return $text
+    return [spec::read_text [file join $::cases $name] "test case"]
 }
 
 # Opens a session on the stand-in for ngspice, which answers from a case file
@@ -48,14 +45,12 @@ proc fake_run {name} {
 
 # A corner's header as signoff writes it, without the parts the tests do not load
 proc write_header {path process temp vdd} {
-    set models [file join [spice::kit_folder] models cornerMOSlv.lib]
-    set out [open $path w]
-    puts $out "* $process"
-    puts $out ".lib $models mos_$process"
-    if {$temp ne ""} {
-        puts $out ".temp $temp"
+    set lines [split [spice::header "* $process" [dict create process $process temp $temp vdd $vdd] {}] \n]
+    if {$temp eq ""} {
+        set lines [lsearch -all -inline -not -glob $lines .temp*]
     }
-    puts $out ".param vdd=$vdd"
+    set out [open $path w]
+    puts $out [join $lines \n]
     close $out
 }
 
@@ -220,7 +215,7 @@ test output-good {a run that crosses vdd/2 is an upset} -body {
 
 test output-garbled {a garbled value fails} -body {
     fake_run upset_fake_garbled.txt
-} -returnCodes error -result {ngspice's watched is not a number: "7.16.3731e-01"}
+} -returnCodes error -result {ngspice gave watched as "7.16.3731e-01", not a finite number}
 
 test output-failed-measure {a failed measure fails} -body {
     fake_run upset_fake_failed_measure.txt
@@ -232,7 +227,7 @@ test output-missing {a measure that ngspice never prints fails} -body {
 
 test output-twice {a measure printed twice fails} -body {
     fake_run upset_fake_twice.txt
-} -returnCodes error -result {ngspice printed watched twice}
+} -returnCodes error -result {ngspice printed watched 2 times}
 
 test output-short {a run with no upset that ends before its window closes fails} -body {
     fake_run upset_fake_short.txt
@@ -336,7 +331,7 @@ proc study_figures {corner} {
         error "$path is missing: run signoff run signoff/isdor.toml first"
     }
     set in [open $path]
-    set figures [upset::measures [split [read $in] \n]]
+    set figures [spice::values [read $in]]
     close $in
     return $figures
 }
@@ -344,7 +339,7 @@ proc study_figures {corner} {
 # Restoring current of the kit inverter's NMOS at vdd/2 on its drain, gate at vdd, tt
 proc restoring_current {} {
     set netlist [file join $::root build extracted sg13g2_inv_1.spice]
-    lassign [upset::subckt [read_file $netlist] sg13g2_inv_1] ports lines
+    lassign [upset::subckt [spec::read_text $netlist netlist] sg13g2_inv_1] ports lines
     set device [lsearch -inline -regexp $lines {sg13_lv_nmos}]
     if {$device eq ""} {
         error "$netlist has no NMOS"
@@ -358,19 +353,9 @@ proc restoring_current {} {
     return [expr {-[spice::value [spice::values $log] i(vy)]}]
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 # Wiring capacitance on Y of the extracted kit inverter, F
 proc output_wiring {} {
-    lassign [upset::subckt [read_file [file join $::root build extracted sg13g2_inv_1.spice]] sg13g2_inv_1] ports lines
+    lassign [upset::subckt [spec::read_text [file join $::root build extracted sg13g2_inv_1.spice] netlist] sg13g2_inv_1] ports lines
     set total 0.0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -384,7 +369,7 @@ proc output_wiring {} {
 # Input capacitance of sg13g2_inv_1's A pin in the kit's typical Liberty, pF
 proc pin_capacitance {} {
     set lib [file join $spice::pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
-    set text [read_file $lib]
+    set text [spec::read_text $lib "the kit's Liberty"]
     set start [string first "cell (sg13g2_inv_1)" $text]
     if {$start < 0} {
         error "$lib has no sg13g2_inv_1"
@@ -418,7 +403,7 @@ test reference-hand {the reference held low at tt lies within 15 % of a hand cal
     set capacitance [expr {4 * [pin_capacitance] * 1e-12 + [output_wiring]}]
     set current [restoring_current]
     set hand [hand_charge $capacitance $current 1.2]
-    set simulated [upset::measure [study_figures tt] reference_low_fc]
+    set simulated [spice::value [study_figures tt] reference_low_fc]
     set miss [expr {$simulated / $hand - 1}]
     if {abs($miss) > 0.15} {
         error [format "simulated %.1f fC, hand %.1f fC (C %.2f fF, I %.0f uA)" $simulated $hand \
@@ -430,9 +415,9 @@ test reference-hand {the reference held low at tt lies within 15 % of a hand cal
 test reference-hand-half {the hand calculation tells a doubled or halved charge apart} -body {
     set capacitance [expr {4 * [pin_capacitance] * 1e-12 + [output_wiring]}]
     set hand [hand_charge $capacitance [restoring_current] 1.2]
-    set simulated [upset::measure [study_figures tt] reference_low_fc]
+    set simulated [spice::value [study_figures tt] reference_low_fc]
     list [expr {abs(2 * $simulated / $hand - 1) > 0.15}] [expr {abs(0.5 * $simulated / $hand - 1) > 0.15}] \
-        [expr {abs([upset::measure [study_figures tt] reference_high_fc] / $hand - 1) > 0.15}]
+        [expr {abs([spice::value [study_figures tt] reference_high_fc] / $hand - 1) > 0.15}]
 } -result {1 1 1}
 
 # ---------------------------------------------------------------- the study's inputs
@@ -509,14 +494,14 @@ proc plain_deck {name level charge} {
 }
 
 test window-high-plain {10 mV either side of the study's high window end at tt, a deck of its own keeps dyn and loses it} -body {
-    set high [upset::measure [study_figures tt] dom_and2_x1_drawn_window_high_v]
+    set high [spice::value [study_figures tt] dom_and2_x1_drawn_window_high_v]
     set folders [list [plain_deck below [expr {$high - 0.01}] 0] [plain_deck above [expr {$high + 0.01}] 0]]
     lassign [spice::run_all $folders 2] below above
     list [expr {[spice::value [spice::values $below] y_top] < 0.6}] [expr {[spice::value [spice::values $above] y_top] > 0.6}]
 } -result {1 1}
 
 test keeper-time-plain {the time 200 fC on kg holds the keeper off at tt agrees with a deck of its own within 10 ps} -body {
-    set study [upset::measure [study_figures tt] dom_and2_x1_drawn_keeper_off_ps]
+    set study [spice::value [study_figures tt] dom_and2_x1_drawn_keeper_off_ps]
     set log [lindex [spice::run_all [list [plain_deck keeper 0 200]] 1] 0]
     set values [spice::values $log]
     set plain [expr {([spice::value $values kg_down] - [spice::value $values kg_up]) * 1e12}]

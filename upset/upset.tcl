@@ -404,32 +404,6 @@ proc upset::send {commands} {
     return $lines
 }
 
-# Values printed as "name = number", by name; a name printed twice or a value that is no
-# number is an error
-proc upset::measures {lines} {
-    set found [dict create]
-    foreach line $lines {
-        if {[regexp {^ngspice \d+ ->} $line]} {
-            continue
-        }
-        if {[regexp {^\s*([A-Za-z_][\w().\[\]]*)\s*=\s*(\S*)} $line -> name value]} {
-            set name [string tolower $name]
-            if {[dict exists $found $name]} {
-                error "ngspice printed $name twice"
-            }
-            dict set found $name [spec::number $value "ngspice's $name"]
-        }
-    }
-    return $found
-}
-
-proc upset::measure {found name} {
-    if {![dict exists $found $name]} {
-        error "ngspice gave no value for $name"
-    }
-    return [dict get $found $name]
-}
-
 # Temperature and supply that a circuit runs at, from its operating point
 proc upset::conditions {lines} {
     set temps {}
@@ -441,7 +415,7 @@ proc upset::conditions {lines} {
     if {[llength $temps] != 1} {
         error "ngspice printed the analysis temperature [llength $temps] times, not once"
     }
-    return [dict create temp [lindex $temps 0] vdd [measure [measures $lines] v(vdd)]]
+    return [dict create temp [lindex $temps 0] vdd [spice::value [spice::values [join $lines \n]] v(vdd)]]
 }
 
 proc upset::hold_conditions {label found temp vdd} {
@@ -536,10 +510,10 @@ proc upset::run_commands {run vdd} {
 # the probed levels, and the keeper time and pulse charge where asked
 proc upset::run_result {run vdd lines} {
     set half [expr {$vdd / 2.0}]
-    set found [measures $lines]
-    set extreme [measure $found watched]
+    set found [spice::values [join $lines \n]]
+    set extreme [spice::value $found watched]
     set upset [expr {[dict get $run held] eq "low" ? $extreme > $half : $extreme < $half}]
-    set run_end [measure $found run_end]
+    set run_end [spice::value $found run_end]
     set end [dict get $run end]
     if {!$upset && $run_end < $end * (1 - 1e-6)} {
         error [format "the run ended at %.4g s before its window closed at %.4g s, with no upset" $run_end $end]
@@ -547,14 +521,14 @@ proc upset::run_result {run vdd lines} {
     set result [dict create upset $upset extreme $extreme probes {}]
     set k 0
     foreach node [dict get $run probes] {
-        dict lappend result probes [measure $found probe$k]
+        dict lappend result probes [spice::value $found probe$k]
         incr k
     }
     if {[dict get $run keeper]} {
-        dict set result keeper_off [measure $found keeper_off_time]
+        dict set result keeper_off [spice::value $found keeper_off_time]
     }
     if {[dict get $run integral] ne ""} {
-        dict set result pulse_charge [measure $found pulse_charge]
+        dict set result pulse_charge [spice::value $found pulse_charge]
     }
     return $result
 }
@@ -762,8 +736,8 @@ proc upset::evaluate_delay {description vdd} {
         return {}
     }
     set half [expr {$vdd / 2.0}]
-    set found [measures [send "meas tran evaluate_delay trig v($node) val=$half rise=1 targ v(y) val=$half rise=1"]]
-    return [measure $found evaluate_delay]
+    set found [spice::values [join [send "meas tran evaluate_delay trig v($node) val=$half rise=1 targ v(y) val=$half rise=1"] \n]]
+    return [spice::value $found evaluate_delay]
 }
 
 # Charge search of one node in one state; a kg strike records the time kg spent above vdd/2
