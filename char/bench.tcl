@@ -1,7 +1,8 @@
-# The characteriser's benches. Each cell at each corner is one ngspice session: a deck that loads
-# the models once and then, in its control section, alters the sources and the load for every
-# run of the grid, measures each run by name, and ends on the bisections of the constraints and
-# the leakage of each input state. The readers turn the printed measures into tables.
+# The characteriser's benches. The grid of each cell at each corner is one batch ngspice session:
+# a deck that loads the models once and then, in its control section, alters the sources and the
+# load for every run of the grid, measures each run by name, and ends on the leakage of each
+# input state. A domino cell's constraints are searched in a session of their own, run by
+# char/constraints.tcl. The readers turn the printed measures into tables.
 
 namespace eval bench {
     # time left after an edge for the cell to settle before the next edge, ns and ns per pF
@@ -23,8 +24,9 @@ namespace eval bench {
     # margin for an evaluation to finish when a bracket end is placed, ns
     variable evaluation_margin 1.0
 
-    # bisection resolution, ns
-    variable resolution 0.00025
+    # a peak's distance from its rail, as a share of the supply, is taken as at least this in a
+    # constraint's margin, whose log it is
+    variable margin_floor 0.02
 }
 
 # ---------------------------------------------------------------- cells
@@ -67,7 +69,7 @@ proc bench::instance {name ports description} {
     return "Xdut [string tolower [join $ports]] $name"
 }
 
-# The larger of two figures: the worse edge or side state, for a capacitance or an energy
+# The larger of two figures: the worse side state, for an energy
 proc bench::worse {first second} {
     return [expr {$second > $first ? $second : $first}]
 }
@@ -96,15 +98,17 @@ proc bench::row {drivers rising slew} {
 }
 
 # A run of edges, one after another, each given time to settle: levels holds every input's
-# level at the start, and events is a list of {pin slew}, each turning its pin over. Returns a
-# dict of the sources' PWL points, the windows {start at50 end} of the events (ns) and the end.
+# level at the start, and events is a list of {pin slew ?settle?}, each turning its pin over and
+# followed by its own settle or the run's. Returns a
+# dict of the sources' PWL points, the windows {start at50 end edge_end} of the events (ns),
+# edge_end being where the input edge itself ends, and the end of the run.
 proc bench::run_plan {drivers vdd levels events settle} {
     set cursor 0.1
     set edges [dict create]
     set windows {}
     set state $levels
     foreach event $events {
-        lassign $event pin slew
+        lassign $event pin slew own_settle
         set rising [expr {![dict get $state $pin]}]
         dict set state $pin $rising
         set row [row $drivers $rising $slew]
@@ -112,13 +116,14 @@ proc bench::run_plan {drivers vdd levels events settle} {
         set start $cursor
         set at [expr {$start + $lead}]
         dict lappend edges $pin [list $at $row $slew]
-        lappend windows [list $start $at]
-        set cursor [expr {$start + $duration + $settle}]
+        lappend windows [list $start $at [expr {$start + $duration}]]
+        set cursor [expr {$start + $duration + ($own_settle eq "" ? $settle : $own_settle)}]
     }
     set closed {}
     for {set i 0} {$i < [llength $windows]} {incr i} {
+        lassign [lindex $windows $i] start at edge_end
         set end [expr {$i + 1 < [llength $windows] ? [lindex $windows $i+1 0] : $cursor}]
-        lappend closed [list {*}[lindex $windows $i] $end]
+        lappend closed [list $start $at $end $edge_end]
     }
     set sources [dict create]
     dict for {pin level} $levels {
@@ -167,13 +172,17 @@ proc bench::edge_measures {name input input_rising output output_rising window v
 }
 
 # Measure lines of the charges that the supplies and the named inputs deliver over a window,
-# each with the standing current at its end, and of the output's level there
+# each with the standing current at its end, of the charge into each input over its edge alone,
+# and of the output's level at the end
 proc bench::window_measures {name window output inputs} {
-    lassign $window start - end
+    lassign $window start - end edge_end
     set lines {}
     foreach source [list vdd vss {*}[string tolower $inputs]] {
         lappend lines "meas tran ${name}_q$source integ i(v$source) from=[ns $start] to=[ns $end]" \
             "meas tran ${name}_i$source find i(v$source) at=[ns $end]"
+    }
+    foreach source [string tolower $inputs] {
+        lappend lines "meas tran ${name}_e$source integ i(v$source) from=[ns $start] to=[ns $edge_end]"
     }
     lappend lines "meas tran ${name}_level find v([string tolower $output]) at=[ns $end]"
     return $lines
@@ -186,6 +195,16 @@ proc bench::charge {values name source window} {
     set i [spice::value $values ${name}_i$source]
     set delivered [expr {-($q - $i * ($end - $start) * 1e-9)}]
     return $delivered
+}
+
+# The capacitance that an input shows over its own edge, in farads: the charge it takes while it
+# moves, less its standing current, over the swing. Charge that the output's later swing draws
+# through the gate's overlap is left out, as the kit's Liberty leaves it out.
+proc bench::edge_capacitance {values name source window vdd} {
+    lassign $window start - - edge_end
+    set q [spice::value $values ${name}_e$source]
+    set i [spice::value $values ${name}_i$source]
+    return [expr {abs($q - $i * ($edge_end - $start) * 1e-9) / $vdd}]
 }
 
 # Energy of an edge, pJ: the mean of what the supply delivers and what ground takes back, less
@@ -302,6 +321,7 @@ proc bench::static_deck {name corner netlist ports description grid drivers} {
 
 proc bench::static_run {name vdd input output follows slew load drivers {max_step ""}} {
     set run [run_plan $drivers $vdd [dict create $input 0] [list [list $input $slew] [list $input $slew]] [settle $load]]
+    remember_run $input $run
     lassign [dict get $run windows] first second
     remember ${name}_1 $first
     remember ${name}_2 $second
@@ -348,13 +368,11 @@ proc bench::static_read {values plan description grid vdd} {
                 dict lappend rows cell_$out [delay $values ${name}_${edge}_delay]
                 dict lappend rows ${out}_transition [delay $values ${name}_${edge}_slew]
                 dict lappend rows ${out}_power [energy $values ${name}_$edge $window $vdd $load]
-                if {$i <= 1 && $j == 0} {
-                    set farads [expr {[charge $values ${name}_$edge [string tolower [dict get $description input]] $window] / $vdd}]
-                    if {$input_rising} {
-                        lappend rise_caps $farads
-                    } else {
-                        lappend fall_caps [expr {-$farads}]
-                    }
+                set farads [edge_capacitance $values ${name}_$edge [string tolower [dict get $description input]] $window $vdd]
+                if {$input_rising} {
+                    lappend rise_caps $farads
+                } else {
+                    lappend fall_caps $farads
                 }
             }
             incr j
@@ -367,15 +385,18 @@ proc bench::static_read {values plan description grid vdd} {
     return [dict create tables $tables capacitance [capacitance $rise_caps $fall_caps]]
 }
 
-# Rise, fall and worse capacitance in pF, each the mean over the runs at the lightest load and
-# the two shortest slews
+# An input's capacitance in pF as the kit's Liberty gives it: rise and fall each the mean over
+# every run of the grid, with their least and greatest, and the pin's capacitance the mean of the
+# two
 proc bench::capacitance {rise_caps fall_caps} {
     set rise [expr {[mean $rise_caps] * 1e12}]
     set fall [expr {[mean $fall_caps] * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
+    if {[tcl::mathfunc::min {*}$rise_caps {*}$fall_caps] <= 0} {
         error "an input capacitance is not positive: rise $rise pF, fall $fall pF"
     }
-    return [dict create rise $rise fall $fall worse [worse $rise $fall]]
+    return [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}] \
+        rise_range [list [expr {[tcl::mathfunc::min {*}$rise_caps] * 1e12}] [expr {[tcl::mathfunc::max {*}$rise_caps] * 1e12}]] \
+        fall_range [list [expr {[tcl::mathfunc::min {*}$fall_caps] * 1e12}] [expr {[tcl::mathfunc::max {*}$fall_caps] * 1e12}]]]
 }
 
 proc bench::mean {values} {
@@ -400,6 +421,24 @@ proc bench::remember {name window} {
     dict set plan $name $window
 }
 
+# Each grid run's table and length (ns), for the report
+proc bench::remember_run {table run} {
+    variable plan
+    dict lappend plan runs [list $table [dict get $run end]]
+}
+
+# Transients and their lengths by table: {table {count N mean ns longest ns}}
+proc bench::run_lengths {plan} {
+    set found [dict create]
+    foreach run [expr {[dict exists $plan runs] ? [dict get $plan runs] : {}}] {
+        lassign $run table length
+        dict lappend found $table $length
+    }
+    dict map {table lengths} $found {
+        dict create count [llength $lengths] mean [mean $lengths] longest [tcl::mathfunc::max {*}$lengths]
+    }
+}
+
 proc bench::window_of {plan name} {
     if {![dict exists $plan $name]} {
         error "no window is known for run $name"
@@ -409,8 +448,7 @@ proc bench::window_of {plan name} {
 
 # ---------------------------------------------------------------- domino cells
 
-# The grid runs of a domino cell, its idle clock runs, the bisections of its constraints and
-# its leakage, in one deck
+# The grid runs of a domino cell, its idle clock runs and its leakage, in one deck
 proc bench::domino_deck {name corner netlist ports description grid drivers} {
     variable plan [dict create]
     set vdd [dict get $corner vdd]
@@ -429,22 +467,6 @@ proc bench::domino_deck {name corner netlist ports description grid drivers} {
         }
         lappend lines {*}[idle_run k$i $vdd $description $slew [lindex $loads 0] $drivers]
         incr i
-    }
-    foreach pin [dict get $description data] {
-        foreach kind {setup_rising hold_rising setup_falling hold_falling} {
-            set i 0
-            foreach data_slew [dict get $grid constraint_slews] {
-                set j 0
-                foreach clock_slew [dict get $grid constraint_slews] {
-                    set id [constraint_id $kind $pin $i $j]
-                    set constraint [constraint_plan $kind $description $pin $data_slew $clock_slew [lindex $loads 0] $drivers $vdd]
-                    dict set plan $id $constraint
-                    lappend lines {*}[constraint_lines $id $constraint]
-                    incr j
-                }
-                incr i
-            }
-        }
     }
     lappend lines {*}[leakage_lines $description $vdd]
     return [list [deck_end $lines] $plan]
@@ -468,6 +490,7 @@ proc bench::clock_run {name vdd description slew load drivers {max_step ""}} {
     set clock [dict get $description clock]
     set output [dict get $description output]
     set run [run_plan $drivers $vdd [levels $description 0 1] [list [list $clock $slew] [list $clock $slew]] [settle $load]]
+    remember_run clock $run
     lassign [dict get $run windows] first second
     remember ${name}_1 $first
     remember ${name}_2 $second
@@ -479,15 +502,21 @@ proc bench::clock_run {name vdd description slew load drivers {max_step ""}} {
 }
 
 # CLK rises with one data input low and the others high, that input rises and makes the output
-# rise, CLK falls and the input falls again while CLK is low
-proc bench::data_run {name vdd description pin slew load drivers {max_step ""}} {
+# rise, CLK falls and the input falls again while CLK is low. The output stays low through the
+# first and the last edge, so those are given only the base settle.
+proc bench::data_run {name vdd description pin slew load drivers {max_step ""} {quiet_settle ""}} {
     variable quick_slew
     set clock [dict get $description clock]
     set output [dict get $description output]
+    variable settle_base
+    if {$quiet_settle eq ""} {
+        set quiet_settle $settle_base
+    }
     set levels [levels $description 0 1]
     dict set levels $pin 0
-    set events [list [list $clock $quick_slew] [list $pin $slew] [list $clock $quick_slew] [list $pin $slew]]
+    set events [list [list $clock $quick_slew $quiet_settle] [list $pin $slew] [list $clock $quick_slew] [list $pin $slew $quiet_settle]]
     set run [run_plan $drivers $vdd $levels $events [settle $load]]
+    remember_run "data $pin" $run
     lassign [dict get $run windows] opened rise closed fall
     remember ${name}_1 $opened
     remember ${name}_2 $rise
@@ -524,6 +553,7 @@ proc bench::idle_run {name vdd description slew load drivers} {
         set previous $state
     }
     set run [run_plan $drivers $vdd [levels $description 0 0] $events [settle $load]]
+    remember_run idle $run
     set lines [grid_run_lines $run $load ""]
     set edge 0
     foreach event $events window [dict get $run windows] {
@@ -555,8 +585,8 @@ proc bench::idle_states {data} {
 
 # One constraint run of a data pin against CLK, with the offset x (ns) between the two edges
 # that race: for setup, from the data edge to the clock edge, and for hold, from the clock edge
-# to the data edge. The bracket ends are placed so that one holds a clean evaluation or a clean
-# miss, and the bisection checks both. The cell passes where its output
+# to the data edge. The range ends, low and high (ns), are placed so that one holds a clean
+# evaluation or a clean miss. The cell passes where its output
 #   setup_rising   (data falls, then CLK rises)      stays within 10 % of 0;
 #   hold_rising    (CLK rises, then data falls)      ends within 10 % of VDD;
 #   setup_falling  (data rises, then CLK falls)      reaches 90 % of VDD, a full pulse;
@@ -566,7 +596,6 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     variable near_rail
     variable constraint_settle
     variable evaluation_margin
-    variable resolution
     set clock [dict get $description clock]
     set output [string tolower [dict get $description output]]
     set rising [string match *_rising $kind]
@@ -633,37 +662,45 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
         hold_rising { set test [list end ge [expr {(1.0 - $near_rail) * $vdd}]] }
         setup_falling { set test [list max ge [expr {(1.0 - $near_rail) * $vdd}]] }
     }
-    set low [format %.12g [expr {$low * 1e-9}]]
-    set high [format %.12g [expr {$high * 1e-9}]]
     return [dict create kind $kind sources $sources shifted $shifted base $base mask $mask low $low high $high \
-        halvings [bisect::halvings $low $high [expr {$resolution * 1e-9}]] from $start end $end load $load \
-        output $output test $test]
+        from $start at $at end $end load $load output $output test $test \
+        leads [list $fixed_lead $shifted_lead] tails [list $fixed_tail $shifted_tail]]
 }
 
-proc bench::constraint_lines {id constraint} {
-    set shifted [string tolower [dict get $constraint shifted]]
+# Where a constraint run at the offset x (ns) may start its race and must end: the sources are
+# placed for the lowest offset of the range, and a run at a higher one moves both racing edges
+# earlier by shift (ns) and ends when the later edge has settled
+proc bench::constraint_window {constraint x} {
+    variable constraint_settle
+    lassign [dict get $constraint leads] fixed_lead shifted_lead
+    lassign [dict get $constraint tails] fixed_tail shifted_tail
+    set at [expr {[dict get $constraint from] + max($fixed_lead, $shifted_lead - $x)}]
+    set end [expr {$at + max($fixed_tail, $x + $shifted_tail) + $constraint_settle}]
+    return [list [expr {[dict get $constraint at] - $at}] $end]
+}
+
+# The lines of one constraint run at the offset x (s), ending on its measure
+proc bench::constraint_trial {id constraint x} {
+    set shifted [dict get $constraint shifted]
+    set output [dict get $constraint output]
+    lassign [constraint_window $constraint [expr {$x * 1e9}]] shift end
+    set from [expr {[dict get $constraint from] * 1e-9}]
     set lines {}
     dict for {pin points} [dict get $constraint sources] {
-        if {[string tolower $pin] ne $shifted} {
-            lappend lines [spice::alter_pwl v[string tolower $pin] $points]
+        if {$pin eq $shifted} {
+            set points {}
+            foreach point [dict get $constraint base] mask [dict get $constraint mask] {
+                lappend points [expr {$point + $mask * $x}]
+            }
         }
+        set moved {}
+        foreach {time volts} $points {
+            lappend moved [expr {$time >= $from * (1 - 1e-9) ? $time - $shift * 1e-9 : $time}] $volts
+        }
+        lappend lines [spice::alter_pwl v[string tolower $pin] $moved]
     }
     lappend lines [format "alter cload = %.6g" [expr {[dict get $constraint load] * 1e-12}]]
-    lappend lines "compose ${id}_base values [join [spice::format_points [dict get $constraint base]]]"
-    lappend lines "compose ${id}_mask values [join [dict get $constraint mask]]"
-    lassign [dict get $constraint test] measure op bound
-    set trial [list [namespace current]::constraint_trial $id $constraint]
-    lappend lines {*}[bisect::control $id [dict get $constraint low] [dict get $constraint high] \
-        [dict get $constraint halvings] $trial $measure $op $bound]
-    return $lines
-}
-
-proc bench::constraint_trial {id constraint x} {
-    set shifted [string tolower [dict get $constraint shifted]]
-    set output [dict get $constraint output]
-    set end [dict get $constraint end]
-    set lines [list "let ${id}_pwl = ${id}_base + $x * ${id}_mask" "alter @v$shifted\[pwl\] = ${id}_pwl"]
-    lappend lines [spice::tran [expr {($end + 0.05) * 1e-9}]]
+    lappend lines "destroy all" [spice::tran [expr {($end + 0.05) * 1e-9}]]
     switch -- [lindex [dict get $constraint test] 0] {
         max { lappend lines "meas tran ${id}_max max v($output) from=[ns [dict get $constraint from]] to=[ns $end]" }
         end { lappend lines "meas tran ${id}_end find v($output) at=[ns $end]" }
@@ -671,17 +708,58 @@ proc bench::constraint_trial {id constraint x} {
     return $lines
 }
 
-# A constraint in ns from its bisection in the log
-proc bench::constraint_read {values id constraint} {
+# The margin of a constraint run from its measure: positive or zero where the cell passes, and
+# growing with the offset. A peak that must stay low, or must come near VDD, is taken on a log
+# scale of its distance from the rail, on which it moves nearly in proportion to the offset near
+# the edge. The level of Y at the end is a step, since the keeper latches dyn either way.
+proc bench::constraint_margin {constraint values id vdd} {
+    variable margin_floor
     lassign [dict get $constraint test] measure op bound
-    set seconds [bisect::replay $values $id [dict get $constraint low] [dict get $constraint high] \
-        [dict get $constraint halvings] $measure $op $bound]
-    return [expr {$seconds * 1e9}]
+    set level [spice::value $values ${id}_$measure]
+    set floor [expr {$margin_floor * $vdd}]
+    switch -- [dict get $constraint kind] {
+        setup_rising - hold_falling { return [expr {log($bound / max($level, $floor))}] }
+        setup_falling { return [expr {log(($vdd - $bound) / max($vdd - $level, $floor))}] }
+        hold_rising { return [expr {$level - $bound}] }
+    }
+    error "unknown constraint [dict get $constraint kind]"
+}
+
+# The shape of a constraint's margin, as search::solve takes it
+proc bench::constraint_shape {constraint} {
+    return [expr {[dict get $constraint kind] eq "hold_rising" ? "step" : "continuous"}]
+}
+
+# The searches of a domino cell's constraints in the order run: each data pin, each kind, each
+# table row by row, as {id kind pin i j plan}
+proc bench::constraint_searches {description grid drivers vdd} {
+    set load [lindex [dict get $grid loads] 0]
+    set searches {}
+    foreach pin [dict get $description data] {
+        foreach kind {setup_rising hold_falling setup_falling hold_rising} {
+            set i 0
+            foreach data_slew [dict get $grid constraint_slews] {
+                set j 0
+                foreach clock_slew [dict get $grid constraint_slews] {
+                    lappend searches [list [constraint_id $kind $pin $i $j] $kind $pin $i $j \
+                        [constraint_plan $kind $description $pin $data_slew $clock_slew $load $drivers $vdd]]
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    return $searches
+}
+
+# A constraint in ns from what its search printed
+proc bench::constraint_read {values id} {
+    return [spice::value $values ${id}_value]
 }
 
 # ---------------------------------------------------------------- domino reader
 
-proc bench::domino_read {values plan description grid vdd} {
+proc bench::domino_read {values plan description grid vdd searched} {
     set clock [dict get $description clock]
     set data [dict get $description data]
     set slews [dict get $grid slews]
@@ -704,10 +782,6 @@ proc bench::domino_read {values plan description grid vdd} {
                 set window [window_of $plan $label]
                 settled $values $label 0 $vdd
                 set cycle [expr {$cycle + [energy $values $label $window $vdd 0.0]}]
-                set farads [expr {[charge $values $label [string tolower $clock] $window] / $vdd}]
-                if {$i <= 1} {
-                    if {$edge eq "rise"} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps [expr {-$farads}] }
-                }
             }
             lappend cycles $cycle
         }
@@ -733,10 +807,8 @@ proc bench::domino_read {values plan description grid vdd} {
                 dict lappend rows clock,cell_$out [delay $values ${name}_${edge}_delay]
                 dict lappend rows clock,${out}_transition [delay $values ${name}_${edge}_slew]
                 dict lappend rows clock,${out}_power [expr {[energy $values ${name}_$edge $window $vdd $load] - [lindex $idle $i]}]
-                if {$i <= 1 && $j == 0} {
-                    set farads [expr {[charge $values ${name}_$edge [string tolower $clock] $window] / $vdd}]
-                    if {$rising} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps [expr {-$farads}] }
-                }
+                set farads [edge_capacitance $values ${name}_$edge [string tolower $clock] $window $vdd]
+                if {$rising} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps $farads }
             }
             foreach pin $data {
                 set name [string tolower $pin]${i}_$j
@@ -748,11 +820,8 @@ proc bench::domino_read {values plan description grid vdd} {
                 dict lappend rows $pin,cell_rise [delay $values ${name}_2_delay]
                 dict lappend rows $pin,rise_transition [delay $values ${name}_2_slew]
                 dict lappend rows $pin,rise_power [energy $values ${name}_2 $window $vdd $load]
-                if {$i <= 1 && $j == 0} {
-                    dict lappend data_caps $pin,rise [expr {[charge $values ${name}_2 [string tolower $pin] $window] / $vdd}]
-                    set fall_window [window_of $plan ${name}_4]
-                    dict lappend data_caps $pin,fall [expr {-[charge $values ${name}_4 [string tolower $pin] $fall_window] / $vdd}]
-                }
+                dict lappend data_caps $pin,rise [edge_capacitance $values ${name}_2 [string tolower $pin] $window $vdd]
+                dict lappend data_caps $pin,fall [edge_capacitance $values ${name}_4 [string tolower $pin] [window_of $plan ${name}_4] $vdd]
             }
             incr j
         }
@@ -784,7 +853,7 @@ proc bench::domino_read {values plan description grid vdd} {
                 set row {}
                 for {set j 0} {$j < [llength $constraint_slews]} {incr j} {
                     set id [constraint_id $kind $pin $i $j]
-                    if {[catch {constraint_read $values $id [window_of $plan $id]} value]} {
+                    if {[catch {constraint_read $searched $id} value]} {
                         error "$kind of $pin at data slew [lindex $constraint_slews $i] ns and clock slew [lindex $constraint_slews $j] ns: $value"
                     }
                     lappend row $value

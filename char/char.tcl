@@ -1,11 +1,11 @@
 # Characterises the drawn cells at the corners of the locked specification and writes one
 # Liberty file per corner. The driver waveforms of every corner are measured first, since every
 # other run drives its inputs with them; then each cell at each corner is one ngspice session,
-# and JOBS of them run at once.
+# and a domino cell's constraint searches one more, and JOBS of them run at once.
 # Run from the project's root: tclsh char/char.tcl OUT_FOLDER CELL...
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {spec waveform spice drivers bisect bench liberty} {
+foreach part {spec waveform spice drivers bench liberty} {
     source [file join $char_folder $part.tcl]
 }
 source [file join [file dirname $char_folder] check kit_reference.tcl]
@@ -42,35 +42,39 @@ proc char::netlist_path {cell} {
     return [file join $root build extracted $cell.spice]
 }
 
-# The reference sg13g2_inv_1 at one table point of each corner, both edges, driven by that
-# corner's waveform rows: {corner {cell_rise ns cell_fall ns rise_slew ns fall_slew ns}}
-proc char::reference {corners drivers jobs base} {
+# The reference sg13g2_inv_1 over the grid of each corner, driven by that corner's waveform
+# rows: {corner {cell_rise ns cell_fall ns rise_slew ns fall_slew ns capacitance pF rise_range
+# {pF pF} fall_range {pF pF} transients N}}, the delays at the kit's table point, which lies on
+# the grid
+proc char::reference {corners drivers jobs base grid} {
     variable reference_slew
     variable reference_load
     set cell sg13g2_inv_1
     set description [bench::cell $cell]
     set netlist [netlist_path $cell]
     set ports [spec::netlist $netlist $cell]
+    set i [lsearch -real [dict get $grid slews] $reference_slew]
+    set j [lsearch -real [dict get $grid loads] $reference_load]
+    if {$i < 0 || $j < 0} {
+        error "the reference point $reference_slew ns, $reference_load pF is not on the grid"
+    }
     set folders {}
     set plans {}
     foreach corner $corners {
-        set ::bench::plan [dict create]
-        set vdd [dict get $corner vdd]
-        set lines [bench::deck_start $cell $corner $netlist $ports $description]
-        lappend lines {*}[bench::static_run r $vdd A Y [bench::follows $description] $reference_slew $reference_load \
-            [dict get $drivers [dict get $corner name]]]
-        lappend folders [spice::session [file join $base [dict get $corner name] reference] [bench::deck_end $lines]]
-        lappend plans $::bench::plan
+        lassign [bench::static_deck $cell $corner $netlist $ports $description $grid [dict get $drivers [dict get $corner name]]] deck plan
+        lappend folders [spice::session [file join $base [dict get $corner name] reference] $deck]
+        lappend plans $plan
     }
     set found [dict create]
     foreach corner $corners log [spice::run_all $folders $jobs] plan $plans {
-        set values [spice::values $log]
-        set vdd [dict get $corner vdd]
-        bench::settled $values r_1 0 $vdd
-        bench::settled $values r_2 1 $vdd
-        dict set found [dict get $corner name] [dict create \
-            cell_fall [bench::delay $values r_1_delay] cell_rise [bench::delay $values r_2_delay] \
-            fall_slew [bench::delay $values r_1_slew] rise_slew [bench::delay $values r_2_slew] transients [spice::transients $log]]
+        set result [bench::static_read [spice::values $log] $plan $description $grid [dict get $corner vdd]]
+        set capacitance [dict get $result capacitance]
+        set figures [dict create transients [spice::transients $log] capacitance [dict get $capacitance capacitance] \
+            rise_range [dict get $capacitance rise_range] fall_range [dict get $capacitance fall_range]]
+        foreach {name table} {cell_fall cell_fall cell_rise cell_rise fall_slew fall_transition rise_slew rise_transition} {
+            dict set figures $name [lindex [dict get $result tables $table] $i $j]
+        }
+        dict set found [dict get $corner name] $figures
     }
     return $found
 }
@@ -106,7 +110,8 @@ proc char::main {argv} {
     lassign [drivers::measure $corners $grid $inverter [spec::netlist $inverter sg13g2_inv_1] $runs $jobs] drivers count
     set transients $count
 
-    # every logic cell at every corner, the domino cells first as they take longest
+    # every logic cell at every corner, the domino cells first as they take longest, each
+    # domino cell's constraint searches ahead of its grid
     set sessions {}
     set ordered {}
     foreach kind {domino static} {
@@ -116,32 +121,58 @@ proc char::main {argv} {
             }
         }
     }
+    set commands [dict create]
     foreach cell $ordered {
         foreach corner $corners {
             set name [dict get $cell name]
+            set description [dict get $cell description]
             set corner_drivers [dict get $drivers [dict get $corner name]]
-            set arguments [list $name $corner [netlist_path $name] [dict get $cell ports] [dict get $cell description] $grid $corner_drivers]
-            switch -- [dict get $cell description kind] {
+            set folder [file join $runs [dict get $corner name] $name]
+            set arguments [list $name $corner [netlist_path $name] [dict get $cell ports] $description $grid $corner_drivers]
+            switch -- [dict get $description kind] {
                 static { lassign [bench::static_deck {*}$arguments] deck plan }
-                domino { lassign [bench::domino_deck {*}$arguments] deck plan }
+                domino {
+                    lassign [bench::domino_deck {*}$arguments] deck plan
+                    set search [search_folder $folder.constraints {*}$arguments]
+                    dict set commands $search [list [info nameofexecutable] [file join $::char_folder constraints.tcl] $search]
+                    lappend sessions [list $name $corner $search search]
+                }
             }
-            set folder [spice::session [file join $runs [dict get $corner name] $name] $deck]
-            lappend sessions [list $name $corner $folder $plan]
+            lappend sessions [list $name $corner [spice::session $folder $deck] $plan]
         }
     }
-    set logs [spice::run_all [lmap session $sessions {lindex $session 2}] $jobs]
+    set logs [spice::run_all [lmap session $sessions {lindex $session 2}] $jobs $commands]
 
     set results [dict create]
+    set grids [dict create]
+    set searched [dict create]
+    set searches [dict create]
     foreach session $sessions log $logs {
         lassign $session name corner folder plan
+        set corner_name [dict get $corner name]
+        set values [spice::values $log]
+        if {$plan eq "search"} {
+            dict set searched $corner_name $name $values
+            set count [spice::value $values constraint_transients]
+            dict incr transients $corner_name [expr {int($count)}]
+            dict set searches $corner_name $name [list [search_counts $values $log] [spice::value $values constraint_seconds]]
+        }
+    }
+    foreach session $sessions log $logs {
+        lassign $session name corner folder plan
+        if {$plan eq "search"} {
+            continue
+        }
         set description [bench::cell $name]
         set values [spice::values $log]
         set vdd [dict get $corner vdd]
         dict incr transients [dict get $corner name] [spice::transients $log]
+        dict set grids [dict get $corner name] $name [bench::run_lengths $plan]
         if {[catch {
             switch -- [dict get $description kind] {
                 static { set result [bench::static_read $values $plan $description $grid $vdd] }
-                domino { set result [bench::domino_read $values $plan $description $grid $vdd] }
+                domino { set result [bench::domino_read $values $plan $description $grid $vdd \
+                    [dict get $searched [dict get $corner name] $name]] }
             }
             dict set result leakage [bench::leakage_read $values $description]
         } message]} {
@@ -151,7 +182,7 @@ proc char::main {argv} {
     }
 
     # the reference inverter against the kit's own Liberty
-    set reference [reference $corners $drivers $jobs $runs]
+    set reference [reference $corners $drivers $jobs $runs $grid]
 
     set report {}
     foreach corner $corners {
@@ -178,12 +209,28 @@ proc char::main {argv} {
         dict incr transients $corner_name [dict get $figures transients]
         lappend report [format "%s: %d transients in %.1f s of ngspice sessions; wrote %s" \
             $corner_name [dict get $transients $corner_name] $seconds [file join $out $file]]
+        dict for {name lengths} [dict get $grids $corner_name] {
+            set parts [dict values [dict map {table length} $lengths {
+                format "%s %d of %.1f ns, longest %.1f ns" $table [dict get $length count] [dict get $length mean] [dict get $length longest]
+            }]]
+            lappend report "$corner_name: $name grid transients: [join $parts {; }]"
+        }
+        if {[dict exists $searches $corner_name]} {
+            dict for {name search} [dict get $searches $corner_name] {
+                lassign $search counts search_seconds
+                lappend report [format "%s: %s %s; %.1f s" $corner_name $name [search_report $counts] $search_seconds]
+            }
+        }
         foreach edge {rise fall} {
             set kit [reference_table [kit_lib $corner] $edge]
             set ours [dict get $figures cell_$edge]
             lappend report [format "%s: sg13g2_inv_1 cell_%s %.2f ps, kit %.2f ps (%+.2f %%)" \
                 $corner_name $edge [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
         }
+        set kit [dict get [kit_reference::pin_capacitance [kit_lib $corner] sg13g2_inv_1 A] capacitance]
+        set ours [dict get $figures capacitance]
+        lappend report [format "%s: sg13g2_inv_1 A capacitance %.3f fF, kit %.3f fF (%+.2f %%)" \
+            $corner_name [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
     }
     lappend report [format "whole run %.1f s with JOBS=%s" [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
     file mkdir $runs
@@ -191,6 +238,62 @@ proc char::main {argv} {
     puts $stream [join $report \n]
     close $stream
     puts [join $report \n]
+}
+
+# A folder for the constraint searches of a domino cell: its circuit and the plan of every search
+proc char::search_folder {folder name corner netlist ports description grid drivers} {
+    set vdd [dict get $corner vdd]
+    set lines [bench::deck_start $name $corner $netlist $ports $description]
+    set circuit [lrange $lines 0 [expr {[lsearch -exact $lines .control] - 1}]]
+    lappend circuit .end
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder circuit.sp] w]
+    puts $out [join $circuit \n]
+    close $out
+    set plan [dict create circuit circuit.sp vdd $vdd pins [dict get $description data] \
+        slews [dict get $grid constraint_slews] order [bench::constraint_searches $description $grid $drivers $vdd]]
+    set out [open [file join $folder plan.tcl] w]
+    puts $out [list set plan $plan]
+    close $out
+    return $folder
+}
+
+# Transients of every constraint value that a search log printed, by kind: {kind {count ...}}
+proc char::search_counts {values log} {
+    set counts [dict create]
+    dict for {name list} $values {
+        if {[regexp {^(sr|hr|sf|hf)_\w+_transients$} $name -> code]} {
+            set kind [dict get {sr setup_rising hr hold_rising sf setup_falling hf hold_falling} $code]
+            dict lappend counts $kind [expr {int([spice::value $values $name])}]
+        }
+    }
+    set expected [expr {int([spice::value $values constraint_values])}]
+    set seen 0
+    dict for {kind list} $counts {
+        incr seen [llength $list]
+    }
+    if {$seen != $expected || $seen == 0} {
+        error "the constraint search printed the transients of $seen values, and reports $expected"
+    }
+    return $counts
+}
+
+# One line of transients per constraint value: overall, and the mean and largest of each kind
+proc char::search_report {counts} {
+    set all {}
+    set parts {}
+    foreach kind {setup_rising hold_rising setup_falling hold_falling} {
+        if {![dict exists $counts $kind]} {
+            continue
+        }
+        set list [dict get $counts $kind]
+        lappend all {*}$list
+        lappend parts [format "%s %.2f (most %d)" $kind [expr {[tcl::mathop::+ {*}$list] / double([llength $list])}] \
+            [expr {int([tcl::mathfunc::max {*}$list])}]]
+    }
+    return [format "constraints: %d values in %d transients, %.2f per value; %s" [llength $all] \
+        [expr {int([tcl::mathop::+ {*}$all])}] [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}] [join $parts {, }]]
 }
 
 # The kit's table value of sg13g2_inv_1 at the reference point

@@ -115,9 +115,11 @@ proc liberty_writer::input_pin {pin capacitance {extra ""}} {
     variable rise_waveform
     variable fall_waveform
     set text "    pin ($pin) \{\n      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
-    append text "      capacitance : [number [dict get $capacitance worse]];\n"
-    append text "      rise_capacitance : [number [dict get $capacitance rise]];\n"
-    append text "      fall_capacitance : [number [dict get $capacitance fall]];\n"
+    append text "      capacitance : [number [dict get $capacitance capacitance]];\n"
+    foreach edge {rise fall} {
+        append text "      ${edge}_capacitance : [number [dict get $capacitance $edge]];\n"
+        append text "      ${edge}_capacitance_range ([join [lmap value [dict get $capacitance ${edge}_range] {number $value}] {, }]);\n"
+    }
     variable max_transition
     append text "      max_transition : [number $max_transition];\n"
     append text "      driver_waveform_rise : \"$rise_waveform\";\n      driver_waveform_fall : \"$fall_waveform\";\n"

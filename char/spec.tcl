@@ -1,5 +1,6 @@
 # Readers for what the characteriser takes from elsewhere: the corners of the locked
-# specification, the kit's table grid and thresholds, the extracted netlists and the LEF sizes.
+# specification, the kit's table grid and thresholds (its Liberty read through the reader of
+# check/kit_reference.tcl), the extracted netlists and the LEF sizes.
 # Each raises an error that names its file when the file is missing or cannot be read whole.
 
 namespace eval spec {
@@ -108,36 +109,20 @@ proc spec::lib_name {corner} {
 
 # ---------------------------------------------------------------- kit Liberty
 
-proc spec::strip_liberty {text} {
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all {\\[ \t]*\n} $text { } text
-    return $text
-}
-
-proc spec::index_list {text what} {
-    set values {}
-    foreach word [split $text ,] {
-        lappend values [number $word $what]
-    }
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        if {[lindex $values $i] <= [lindex $values $i-1]} {
-            error "$what does not increase: $text"
-        }
-    }
-    return $values
-}
-
-# index_1 and index_2 of the one template of the kit's Liberty over the two variables
+# index_1 and index_2 of the one template of the kit's Liberty over the two variables, read
+# through the Liberty reader of check/kit_reference.tcl
 proc spec::template {text path first second} {
     set found {}
-    foreach {-> name body} [regexp -all -inline {lu_table_template\s*\(\s*"?(\w+)"?\s*\)\s*\{([^{}]*)\}} $text] {
+    foreach {-> name} [regexp -all -inline {\mlu_table_template\s*\(\s*"?(\w+)"?\s*\)\s*\{} $text] {
+        set what "Liberty $path, template $name"
+        set body [kit_reference::one_group $text lu_table_template $name $what]
         if {[regexp "variable_1\\s*:\\s*$first\\s*;" $body] && [regexp "variable_2\\s*:\\s*$second\\s*;" $body]} {
             set indexes {}
             foreach index {index_1 index_2} {
                 if {![regexp "$index\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $body -> list]} {
-                    error "Liberty $path: template $name has no $index"
+                    error "$what has no $index"
                 }
-                lappend indexes [index_list $list "Liberty $path, template $name $index"]
+                lappend indexes [kit_reference::number_list $list "$what $index"]
             }
             lappend found $name $indexes
         }
@@ -151,10 +136,7 @@ proc spec::template {text path first second} {
 # The kit's grid and thresholds: delay slews (ns) and loads (pF), constraint slews, and the
 # library attributes that the tables are measured by
 proc spec::grid {path} {
-    set text [strip_liberty [read_text $path Liberty]]
-    if {![regexp {\mtime_unit\s*:\s*"1ns"} $text] || ![regexp {\mcapacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
-        error "Liberty $path does not give time in ns and load in pF"
-    }
+    set text [kit_reference::read_liberty $path]
     lassign [template $text $path input_net_transition total_output_net_capacitance] slews loads
     lassign [template $text $path constrained_pin_transition related_pin_transition] data_slews clock_slews
     if {$data_slews ne $clock_slews} {

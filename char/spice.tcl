@@ -56,8 +56,9 @@ proc spice::session {folder deck} {
 }
 
 # Runs each folder's deck.sp, at most jobs at once, and returns the logs in the order given.
+# commands gives another command for some folders, run in the folder with its output as the log.
 # The kit's start-up file finds its models through PDK, so it is set for the runs.
-proc spice::run_all {folders jobs} {
+proc spice::run_all {folders jobs {commands {}}} {
     variable pool
     variable pdk_root
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -75,7 +76,8 @@ proc spice::run_all {folders jobs} {
             dict set pool waiting [lrange [dict get $pool waiting] 1 end]
             cd $folder
             set log [open deck.log w]
-            set pipe [open [list | ngspice -b deck.sp 2>@1] r]
+            set command [expr {[dict exists $commands $folder] ? [dict get $commands $folder] : {ngspice -b deck.sp}}]
+            set pipe [open [list | {*}$command 2>@1] r]
             cd $here
             dict set pool started $folder [clock milliseconds]
             fconfigure $pipe -blocking 0 -translation binary

@@ -6,7 +6,7 @@
 package require json
 
 namespace eval kit_reference {
-    # largest share by which a reference delay may differ from the Liberty
+    # largest share by which a reference delay or pin capacitance may differ from the Liberty
     variable delay_tolerance 0.03
 
     # largest share by which the clock energy may differ from C times VDD squared
@@ -272,6 +272,35 @@ proc kit_reference::check {figures liberty_path load} {
         }
     }
     return $failures
+}
+
+# An input pin's capacitance, rise_capacitance and fall_capacitance in a Liberty file, in pF
+proc kit_reference::pin_capacitance {path cell pin} {
+    set what "Liberty $path, $cell pin $pin"
+    set body [one_group [one_group [read_liberty $path] cell $cell "Liberty $path"] pin $pin $what]
+    set found [dict create]
+    foreach name {capacitance rise_capacitance fall_capacitance} {
+        if {![regexp "(?:^|\[\\s;\])$name\\s*:\\s*(\[^;\]+);" $body -> value]} {
+            error "$what has no $name"
+        }
+        dict set found $name [number $value "$what $name"]
+    }
+    return $found
+}
+
+# Failure messages, empty when the reference inverter's pin capacitance is within the tolerance
+# of the kit's
+proc kit_reference::capacitance_check {ours kit} {
+    variable delay_tolerance
+    if {$ours <= 0 || $kit <= 0} {
+        error "a pin capacitance must be positive: ours $ours pF, the kit's $kit pF"
+    }
+    set share [expr {$ours / $kit - 1.0}]
+    if {abs($share) > $delay_tolerance} {
+        return [list [format "capacitance: %.3f fF, against %.3f fF in the Liberty (%+.1f %%)" \
+            [expr {1000.0 * $ours}] [expr {1000.0 * $kit}] [expr {100.0 * $share}]]]
+    }
+    return {}
 }
 
 # ---------------------------------------------------------------- clock energy

@@ -49,7 +49,7 @@ First review
      - Nothing times data against ``CLK``. An input that changes just after the clock falls at the port still meets a high ``CLK`` behind the clock buffer, and the Liberty has only delay arcs, so OpenSTA has nothing to fail.
      - high
      - Each data pin gets setup and hold constraints against ``CLK`` from our bench, simulated again by ``signoff``, and the block's SDC constrains inputs against the clock port.
-     - The four constraints of each data pin of ``dom_and2_x1`` in ``lib/``, found by bisection in ``char/``. The ``arcs`` check of ``signoff run`` simulates ``setup_rising`` and ``hold_rising`` again and disturbs them 30 % short. The block's OpenSTA report ``block/timing.rpt`` (``block/sta.tcl`` under ``block/block.sdc`` at tt and ss) times all four constraints on every data pin of both levels, and ``tests/block.test`` keeps it current. Its timing cases fail on a ``dom_and2_x1`` constraint at both corners: an input rising before its launching edge fails ``hold_falling`` (``tests/cases/block_early_input.sdc``), and an input falling after the next rising edge fails ``setup_rising`` (``tests/cases/block_late_input.sdc``).
+     - The four constraints of each data pin of ``dom_and2_x1`` in ``lib/``, found by the constraint search of ``char/``. The ``arcs`` check of ``signoff run`` simulates ``setup_rising`` and ``hold_rising`` again and disturbs them 30 % short. The block's OpenSTA report ``block/timing.rpt`` (``block/sta.tcl`` under ``block/block.sdc`` at tt and ss) times all four constraints on every data pin of both levels, and ``tests/block.test`` keeps it current. Its timing cases fail on a ``dom_and2_x1`` constraint at both corners: an input rising before its launching edge fails ``hold_falling`` (``tests/cases/block_early_input.sdc``), and an input falling after the next rising edge fails ``setup_rising`` (``tests/cases/block_late_input.sdc``).
    * - R8
      - A second keeper of doubled W at minimum L is 7.7 times stronger, so ``dom_and4_x1`` never evaluates at ss and the study would read the broken gate as a gain in critical charge.
      - medium
@@ -222,7 +222,7 @@ The plan changed again after those measurements, and this review read the change
 Review of the changes after the central block
 ---------------------------------------------
 
-This review read the changes to the constraint search and the upset study after the central cells, the block and a first measurement of the drawn ``dom_and2_x1``'s critical charges. Rows T2 (the cost of the constraint search) and T3 (sizing for the evaluate-on state) belong to the parts that change the characteriser and resize the gate, and are added with them.
+This review read the changes to the constraint search and the upset study after the central cells, the block and a first measurement of the drawn ``dom_and2_x1``'s critical charges. Row T3 (sizing for the evaluate-on state) belongs to the part that resizes the gate, and is added with it.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +238,11 @@ This review read the changes to the constraint search and the upset study after 
      - high
      - The rows stay binding and pending, so a lost margin shows in the change that lost it and no release is cut with an unmet margin. After three recorded design attempts a row may get the command's ``out_of_reach`` record, which lets a measured, unmet row stand at a release while it stays pending and printed.
      - The ``spec`` check of ``signoff run`` on the ``upset`` bench, and ``signoff/pending``, where ``dom_and2_x1_dyn_qcrit_vs_kit`` stands at 0.150 (tt) and 0.182 (ss). No design attempt is recorded yet, so no row has ``out_of_reach``.
+   * - T2
+     - Starting each constraint bisection from the neighbouring grid value barely helps. Neighbouring values on the kit's 4 by 4 grid differ by a median of 107 ps at ss, so a narrow bracket still averages 15.1 transients per value, and the release would take about 35 min per corner against a 10 min budget, and CI about 75 min.
+     - high
+     - The constraints are searched on a continuous margin, each value from a prediction out of the values already found, in a 16 ps bracket that is widened only where it holds no sign change and closed to the same 0.25 ps by regula falsi. The step margin of ``hold_rising``, where the keeper latches ``dyn``, is bisected inside that bracket. The characterisation share of CI is 20 min on 2 cores.
+     - ``build/char/report.txt`` and the log of ``.ci/run`` give the transients per constraint value: for ``dom_and2_x1`` 6.16 at tt and 6.33 at ss, against 17.3 for the bisection, and 5.70 and 5.94 on its second pin, so the release's 19 data pins project to about 6.0 and 6.2 per value, some 7,300 to 7,500 transients per corner. The Liberty of the new search lay within 0.42 ps (0.34 %) of the bisection's, inside the 1 % of the ``rebuilt`` check. ``tests/search.test`` runs the search on brackets that widen once and twice, on a range with no sign change, and on margins that are flat or fall back, each of which must fail.
    * - T4
      - ``signoff`` puts the corner's models, temperature and supply into a deck's main circuit only. A circuit loaded with ``source`` ran at 27 C and its own 1.2 V while the main circuit ran at 125 C, and no guard fired, so ss rows would read 0.85 where the gate gives 0.53.
      - high

@@ -173,7 +173,7 @@ test edge-missing {a missing raw edge is an error} -body {
 } -returnCodes error -match glob -result {waveform file *no_such_edge.txt is missing}
 
 test edge-garbled {a raw edge with a line that is not two numbers is an error} -body {
-    waveform::read_columns [case char_bisect_good.txt]
+    waveform::read_columns [case char_grid_garbled.lib]
 } -returnCodes error -match glob -result {*line 1 is not two numbers*}
 
 test shaped-slew {a row stretched to a slew spans that slew from 20 % to 80 %, with 50 % at time 0} -body {
@@ -204,80 +204,27 @@ test committed-waveforms {each committed Liberty names both driver waveforms on 
     set missing
 } -result {}
 
-# ---------------------------------------------------------------- bisection
-
-proc edge_at {at offset} {
-    expr {$offset >= $at}
-}
-
-test bisect-found {a bisection ends within its resolution of the edge, on the passing side} -body {
-    set found [bisect::solve -1.0 2.0 [bisect::halvings -1.0 2.0 0.001] {edge_at 0.3}]
-    list [expr {$found >= 0.3}] [expr {$found - 0.3 < 0.001}]
-} -result {1 1}
-
-test bisect-passes-both {a bracket in which the cell passes at both ends holds no edge} -body {
-    bisect::solve 0.5 2.0 10 {edge_at 0.3}
-} -returnCodes error -result {the bracket 0.5 to 2 holds no edge: the cell passes at both ends}
-
-test bisect-fails-both {a bracket in which the cell fails at both ends holds no edge} -body {
-    bisect::solve -2.0 0.1 10 {edge_at 0.3}
-} -returnCodes error -result {the bracket -2 to 0.1 holds no edge: the cell fails at both ends}
-
-test bisect-replay {the replay of a session's bisection gives its passing end} -body {
-    bisect::replay [spice::values [case_text char_bisect_good.txt]] b -1e-10 1e-10 3 max le 0.12
-} -result -2.5e-11
-
-test bisect-replay-no-edge {a session whose bracket holds no edge gives no number} -body {
-    bisect::replay [spice::values [case_text char_bisect_no_edge.txt]] b -1e-10 1e-10 3 max le 0.12
-} -returnCodes error -match glob -result {*holds no edge: the cell passes at both ends}
-
-test bisect-replay-wrong-step {a step that the session took the other way is an error} -body {
-    bisect::replay [spice::values [case_text char_bisect_wrong_step.txt]] b -1e-10 1e-10 3 max le 0.12
-} -returnCodes error -match glob -result {bisection b step 3 ran at 5.0*e-11, where the bisection asks for -5e-11}
-
-test bisect-replay-missing-step {a session with a step too few is an error} -body {
-    bisect::replay [spice::values [case_text char_bisect_missing_step.txt]] b -1e-10 1e-10 3 max le 0.12
-} -returnCodes error -result {bisection b printed 4 offsets and 4 measures for 5 steps}
-
-# ---------------------------------------------------------------- ngspice logs
-
-test measure-failed-flagged {a failed measure voids its log} -body {
-    llength [spice::problems [case_text char_failed_measure.txt]]
-} -result 2
-
-test measure-failed-not-zero {a measure that ngspice failed has no value, and is never taken as zero} -body {
-    spice::value [spice::values [case_text char_failed_measure.txt]] g0_0_1_delay
-} -returnCodes error -result {ngspice gave no value for g0_0_1_delay}
-
-test measure-failed-word {a measure printed as failed is not a number} -body {
-    spice::value [spice::values [case_text char_failed_measure.txt]] g0_0_2_delay
-} -returnCodes error -result {ngspice gave g0_0_2_delay as "failed", not a finite number}
-
-test measure-twice {a measure printed twice is an error} -body {
-    spice::value [spice::values [case_text char_failed_measure.txt]] g0_0_2_slew
-} -returnCodes error -result {ngspice printed g0_0_2_slew 2 times}
-
-test measure-found {a measure is read in seconds} -body {
-    spice::value [spice::values [case_text char_failed_measure.txt]] g0_0_1_slew
-} -result 2.627518e-11
-
-test delay-not-positive {a delay that is not positive is an error} -body {
-    bench::delay [dict create d_delay -1e-12] d_delay
-} -returnCodes error -result {d_delay is -1e-12 s, not positive}
-
 # ---------------------------------------------------------------- worse of two
 
 test worse-either-order {the worse of two figures is the larger, in either order} -body {
     list [bench::worse 1.0 2.0] [bench::worse 2.0 1.0] [bench::worst {3.0 1.0 2.0}] [bench::worst {1.0 2.0 3.0}]
 } -result {2.0 2.0 3.0 3.0}
 
-test capacitance-worse-rise {a pin's capacitance is its rise capacitance where that is larger} -body {
-    dict get [bench::capacitance {2e-15 2e-15} {1e-15 1e-15}] worse
-} -result 0.002
+test capacitance-mean {a pin's capacitance is the mean of its rise and fall capacitance, each the mean of its runs} -body {
+    set found [bench::capacitance {2e-15 3e-15} {1e-15 2e-15}]
+    list [format %.4f [expr {1000 * [dict get $found capacitance]}]] [format %.4f [expr {1000 * [dict get $found rise]}]] \
+        [format %.4f [expr {1000 * [dict get $found fall]}]]
+} -result {2.0000 2.5000 1.5000}
 
-test capacitance-worse-fall {a pin's capacitance is its fall capacitance where that is larger} -body {
-    dict get [bench::capacitance {1e-15 1e-15} {2e-15 2e-15}] worse
-} -result 0.002
+test capacitance-range {the range of each edge is its least and greatest run, in either order} -body {
+    set ranges {}
+    foreach rise {{2e-15 3e-15 1e-15} {3e-15 1e-15 2e-15}} fall {{4e-15 5e-15} {5e-15 4e-15}} {
+        set found [bench::capacitance $rise $fall]
+        lappend ranges [lmap value [dict get $found rise_range] {format %.1f [expr {1000 * $value}]}] \
+            [lmap value [dict get $found fall_range] {format %.1f [expr {1000 * $value}]}]
+    }
+    set ranges
+} -result {{1.0 3.0} {4.0 5.0} {1.0 3.0} {4.0 5.0}}
 
 test capacitance-not-positive {a capacitance that is not positive is an error} -body {
     bench::capacitance {1e-15} {-1e-15}
@@ -285,14 +232,24 @@ test capacitance-not-positive {a capacitance that is not positive is an error} -
 
 # ---------------------------------------------------------------- second simulations
 
-# sg13g2_inv_1 at the kit's point of 96.6 ps and 23.4 fF, driven from the committed waveforms
-test reference-kit-liberty {the extracted sg13g2_inv_1 lies within 3 % of the kit's typical and slow Liberty on both edges} -body {
-    extracted sg13g2_inv_1
-    set drivers [dict create]
-    foreach corner $corners {
-        dict set drivers [dict get $corner name] [committed_drivers $corner]
+# sg13g2_inv_1 over the grid of both corners, driven from the committed waveforms, run once for
+# the tests that read it
+proc reference_figures {} {
+    global corners run_folder typical_lib
+    if {![info exists ::reference_found]} {
+        extracted sg13g2_inv_1
+        set drivers [dict create]
+        foreach corner $corners {
+            dict set drivers [dict get $corner name] [committed_drivers $corner]
+        }
+        set ::reference_found [char::reference $corners $drivers 2 $run_folder [spec::grid $typical_lib]]
     }
-    set found [char::reference $corners $drivers 2 $run_folder]
+    return $::reference_found
+}
+
+# at the kit's point of 96.6 ps and 23.4 fF
+test reference-kit-liberty {the extracted sg13g2_inv_1 lies within 3 % of the kit's typical and slow Liberty on both edges} -body {
+    set found [reference_figures]
     set failures {}
     foreach corner $corners path [list $typical_lib $slow_lib] {
         set figures [dict get $found [dict get $corner name]]
@@ -305,6 +262,62 @@ test reference-kit-liberty {the extracted sg13g2_inv_1 lies within 3 % of the ki
     }
     set failures
 } -result {}
+
+test reference-kit-capacitance {the extracted sg13g2_inv_1's A capacitance lies within 3 % of the kit's typical and slow Liberty} -body {
+    set found [reference_figures]
+    set failures {}
+    foreach corner $corners path [list $typical_lib $slow_lib] {
+        set kit [dict get [kit_reference::pin_capacitance $path sg13g2_inv_1 A] capacitance]
+        foreach failure [kit_reference::capacitance_check [dict get $found [dict get $corner name] capacitance] $kit] {
+            lappend failures "[dict get $corner name] $failure"
+        }
+    }
+    set failures
+} -result {}
+
+# The kit does not say how it takes the ends of its ranges. Ours are the least and greatest
+# charge over an input edge across the grid.
+test reference-kit-capacitance-range {the ends of sg13g2_inv_1's A capacitance ranges lie within 3 % of the kit's at tt and ss} -body {
+    set misses {}
+    foreach corner $corners path [list $typical_lib $slow_lib] {
+        set found [reference_figures]
+        set text [kit_reference::read_liberty $path]
+        set body [kit_reference::one_group [kit_reference::one_group $text cell sg13g2_inv_1 $path] pin A $path]
+        foreach edge {rise fall} {
+            regexp "${edge}_capacitance_range\\s*\\((\[^)\]*)\\)" $body -> kit_range
+            foreach ours [dict get $found [dict get $corner name] ${edge}_range] kit [kit_reference::number_list $kit_range "$path range"] end {least greatest} {
+                if {abs($ours / $kit - 1) > 0.03} {
+                    lappend misses [format "%s %s %s: %.3f fF, kit %.3f fF" [dict get $corner name] $edge $end [expr {1000 * $ours}] [expr {1000 * $kit}]]
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test capacitance-check-inside {a capacitance 2.9 % above or below the kit's passes} -body {
+    list [kit_reference::capacitance_check 0.002058 0.002] [kit_reference::capacitance_check 0.001942 0.002]
+} -result {{} {}}
+
+test capacitance-check-above {a capacitance 3.1 % above the kit's fails} -body {
+    kit_reference::capacitance_check 0.002062 0.002
+} -result {{capacitance: 2.062 fF, against 2.000 fF in the Liberty (+3.1 %)}}
+
+test capacitance-check-below {a capacitance 3.1 % below the kit's fails} -body {
+    kit_reference::capacitance_check 0.001938 0.002
+} -result {{capacitance: 1.938 fF, against 2.000 fF in the Liberty (-3.1 %)}}
+
+test capacitance-check-not-positive {a capacitance that is not positive is an error} -body {
+    kit_reference::capacitance_check 0.0 0.002
+} -returnCodes error -result {a pin capacitance must be positive: ours 0.0 pF, the kit's 0.002 pF}
+
+test kit-pin-capacitance {the kit's sg13g2_inv_1 A pin gives its capacitance and both edges' at tt} -body {
+    dict map {name value} [kit_reference::pin_capacitance $typical_lib sg13g2_inv_1 A] {format %.8f $value}
+} -result {capacitance 0.00286745 rise_capacitance 0.00291920 fall_capacitance 0.00281571}
+
+test kit-pin-capacitance-missing {a pin without rise_capacitance is an error} -body {
+    kit_reference::pin_capacitance [case char_pin_no_rise.lib] sg13g2_inv_1 A
+} -returnCodes error -match glob -result {Liberty *char_pin_no_rise.lib, sg13g2_inv_1 pin A has no rise_capacitance}
 
 # dom_and2_x1's A to Y arc at tt, 96.6 ps and 23.4 fF, in one session at both steps
 test step-one-ps {the A to Y arc at a 1 ps maximum step lies within 0.5 ps of the 20 ps run} -body {
@@ -327,6 +340,70 @@ test step-one-ps {the A to Y arc at a 1 ps maximum step lies within 0.5 ps of th
     }
     list
 } -result {}
+
+# dom_and2_x1's A to Y table at tt at the heaviest load, where the runs are longest, with the
+# base settle after the two edges that leave Y low and with the full settle of the load there
+test data-settle-short {the shortened A runs give the delays and slews within 0.1 ps and the energies within 0.1 % of the full ones} -body {
+    extracted dom_and2_x1
+    set corner [spec::corner $corners tt]
+    set vdd [dict get $corner vdd]
+    set description [bench::cell dom_and2_x1]
+    set netlist [char::netlist_path dom_and2_x1]
+    set drivers [committed_drivers $corner]
+    set grid [spec::grid $typical_lib]
+    set load [lindex [dict get $grid loads] end]
+    set bench::plan [dict create]
+    set lines [bench::deck_start dom_and2_x1 $corner $netlist [spec::netlist $netlist dom_and2_x1] $description]
+    set i 0
+    foreach slew [dict get $grid slews] {
+        lappend lines {*}[bench::data_run short$i $vdd $description A $slew $load $drivers]
+        lappend lines {*}[bench::data_run full$i $vdd $description A $slew $load $drivers "" [bench::settle $load]]
+        incr i
+    }
+    set folder [spice::session [file join $run_folder settle] [bench::deck_end $lines]]
+    set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
+    set misses {}
+    set lengths {}
+    for {set i 0} {$i < [llength [dict get $grid slews]]} {incr i} {
+        foreach figure {delay slew} {
+            set short [bench::delay $values short${i}_2_$figure]
+            set full [bench::delay $values full${i}_2_$figure]
+            if {abs($short - $full) > 0.0001} {
+                lappend misses [format "%s at slew %d: %.4f ps short, %.4f ps full" $figure $i [expr {1000 * $short}] [expr {1000 * $full}]]
+            }
+        }
+        set short [bench::energy $values short${i}_2 [bench::window_of $bench::plan short${i}_2] $vdd $load]
+        set full [bench::energy $values full${i}_2 [bench::window_of $bench::plan full${i}_2] $vdd $load]
+        if {abs($short / $full - 1) > 0.001} {
+            lappend misses [format "energy at slew %d: %.6g pJ short, %.6g pJ full" $i $short $full]
+        }
+    }
+    foreach run [dict get $bench::plan runs] {
+        lappend lengths [lindex $run 1]
+    }
+    list $misses [expr {[tcl::mathop::+ {*}[lmap k {0 2 4 6 8 10 12} {lindex $lengths $k}]] < 0.6 * [tcl::mathop::+ {*}[lmap k {1 3 5 7 9 11 13} {lindex $lengths $k}]]}]
+} -result {{} 1}
+
+# The committed constraint tables of dom_and2_x1, written by the search, against those that the
+# bisection wrote before it, within the 1 % by which the rebuilt check compares Liberty figures
+test search-against-bisection {every constraint value of dom_and2_x1 lies within 1 % of the bisection's at tt and ss} -body {
+    set misses {}
+    set count 0
+    foreach line [split [case_text char_bisection_constraints.txt] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lassign $line corner pin kind
+        set path [file join $root lib [spec::lib_name [spec::corner $corners $corner]]]
+        foreach found [concat {*}[constraint_table $path dom_and2_x1 $pin $kind]] bisected [lrange $line 3 end] {
+            incr count
+            if {abs($found / $bisected - 1) > 0.01} {
+                lappend misses "$corner $pin $kind: $found ns against $bisected ns"
+            }
+        }
+    }
+    list $count $misses
+} -result {256 {}}
 
 # The output's measure of a constraint run of dom_and2_x1 at tt, at the shortest slews, 5 ps to
 # the passing side of the table's value and 5 ps to the failing side: the peak of Y, or its level

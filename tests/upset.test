@@ -28,7 +28,7 @@ proc fake_session {name} {
     set channel [open [list | [info nameofexecutable] [file join $::cases upset_fake_ngspice.tcl] \
         [file join $::cases $name] 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
-    set upset::session [dict create channel $channel count 0]
+    set pipe::session [dict create channel $channel count 0]
 }
 
 proc watched_run {} {
@@ -39,7 +39,7 @@ proc watched_run {} {
 proc fake_run {name} {
     fake_session $name
     set code [catch {upset::transient [watched_run] 1.2} result]
-    upset::close_session
+    pipe::close_session
     return -code $code $result
 }
 
@@ -240,7 +240,7 @@ test output-ended {ngspice ending before it answers fails} -body {
 test conditions-wrong-temperature {a circuit at 27 C when the corner is at 125 C fails} -body {
     fake_session upset_fake_conditions.txt
     set code [catch {upset::load [file join $cases upset_fake_conditions.txt] "dom_and2_x1, drawn" 125 1.08} result]
-    upset::close_session
+    pipe::close_session
     if {$code} {
         error $result
     }
@@ -269,7 +269,7 @@ test session-wrong-temperature {a circuit loaded in the session without the corn
     close $out
     upset::open_session $folder
     set code [catch {upset::load $path "dom_and2_x1, drawn" 125 1.08} result]
-    upset::close_session
+    pipe::close_session
     if {$code} {
         error $result
     }
@@ -307,7 +307,7 @@ proc delay_at_ss {name netlist} {
         upset::load $path $name 125 1.08
         upset::evaluate_delay $::description 1.08
     } result]
-    upset::close_session
+    pipe::close_session
     return -code $code $result
 }
 

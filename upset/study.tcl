@@ -74,7 +74,7 @@ proc study::reference {path temp vdd} {
     }
     set weaker [upset::least [list [dict create value [dict get $charges high]] [dict create value [dict get $charges low]]]]
     figure reference_fc [dict get $weaker value]
-    upset::send remcirc
+    pipe::send remcirc
     return [dict get $weaker value]
 }
 
@@ -103,7 +103,7 @@ proc study::keeper_removed {gate path description temp vdd noise} {
         error [format "%s with its keeper removed keeps Y low with %s at the noise voltage %.3f V" \
             $gate [dict get $description next] $noise]
     }
-    upset::send remcirc
+    pipe::send remcirc
     return $high
 }
 
@@ -116,7 +116,7 @@ proc study::sizing {gate sizing path description temp vdd noise lowest windows_n
     set delay [upset::evaluate_delay $description $vdd]
     if {$delay eq ""} {
         puts "$gate, $sizing: does not evaluate with [dict get $description next] over [upset::fc [expr {$upset::slowest_slew * 1e9}]] ns"
-        upset::send remcirc
+        pipe::send remcirc
         return {}
     }
     puts [format "%s, %s: evaluate delay %.1f ps" $gate $sizing [expr {$delay * 1e12}]]
@@ -152,7 +152,7 @@ proc study::sizing {gate sizing path description temp vdd noise lowest windows_n
     if {$sizing eq "drawn" && $corner eq [dict get $step_check corner]} {
         step_check $gate $description $vdd [dict get $charges [dict get $step_check node] [dict get $step_check state]]
     }
-    upset::send remcirc
+    pipe::send remcirc
     return $charges
 }
 
@@ -308,13 +308,13 @@ proc study::main {} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "upset study at %s: %d transients in %.1f s" $corner $upset::transients $seconds]
     figure upset_transients $upset::transients
-    upset::close_session
+    pipe::close_session
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {study::main} message]} {
         puts "upset study FAILED: $message"
-        upset::close_session
+        pipe::close_session
         exit 1
     }
 }

@@ -6,6 +6,7 @@
 set upset_folder [file dirname [file normalize [info script]]]
 source [file join [file dirname $upset_folder] char spice.tcl]
 source [file join [file dirname $upset_folder] char spec.tcl]
+source [file join [file dirname $upset_folder] char pipe.tcl]
 source [file join [file dirname $upset_folder] tech template.tcl]
 
 namespace eval upset {
@@ -60,10 +61,8 @@ namespace eval upset {
     variable states {precharge evaluate_hold evaluate_on}
     variable nodes {dyn y kg}
 
-    # the session: its channel, the marks sent, the transients run and its transcript
-    variable session {}
+    # transients run in the session
     variable transients 0
-    variable transcript ""
 
     # time that kg spent above vdd/2 in each run of the last kg search, by charge
     variable keeper_times {}
@@ -329,79 +328,10 @@ proc upset::reference_circuit {title header netlist ports} {
 
 # ---------------------------------------------------------------- session
 
-# Starts ngspice in pipe mode in a run folder that holds the kit's start-up file
 proc upset::open_session {folder} {
-    variable session
     variable transients
-    variable transcript
-    set init [file join [spice::kit_folder] .spiceinit]
-    if {![file exists $init]} {
-        error "the kit's ngspice start-up file $init is missing"
-    }
-    file mkdir $folder
-    file copy -force $init [file join $folder .spiceinit]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(PDK_ROOT) $spice::pdk_root
-    unset -nocomplain ::env(SPICE_USERINIT_DIR)
     set transients 0
-    set transcript [open [file join $folder session.log] w]
-    set here [pwd]
-    cd $folder
-    set channel [open [list | ngspice -p 2>@1] r+]
-    cd $here
-    fconfigure $channel -buffering line -translation lf
-    set session [dict create channel $channel count 0]
-    send {set num_threads=1}
-}
-
-proc upset::close_session {} {
-    variable session
-    variable transcript
-    if {[dict exists $session channel]} {
-        set channel [dict get $session channel]
-        catch {puts $channel quit}
-        catch {close $channel}
-    }
-    set session {}
-    if {$transcript ne ""} {
-        close $transcript
-        set transcript ""
-    }
-}
-
-# Sends commands and returns the lines that ngspice printed for them. A line that voids the
-# results, or the end of ngspice's output before the mark, is an error.
-proc upset::send {commands} {
-    variable session
-    variable transcript
-    if {![dict exists $session channel]} {
-        error "no ngspice session is open"
-    }
-    set channel [dict get $session channel]
-    dict incr session count
-    set mark "@@mark [dict get $session count]"
-    foreach command [split $commands \n] {
-        puts $channel $command
-    }
-    puts $channel "echo $mark"
-    set lines {}
-    while {1} {
-        if {[gets $channel line] < 0} {
-            error "ngspice ended before it answered: [join [lrange $lines end-5 end] { | }]"
-        }
-        if {$transcript ne ""} {
-            puts $transcript $line
-        }
-        if {$line eq $mark} {
-            break
-        }
-        lappend lines $line
-    }
-    set problems [spice::problems [join $lines \n]]
-    if {[llength $problems]} {
-        error "ngspice: [lindex $problems 0] (after: [lindex [split $commands \n] end])"
-    }
-    return $lines
+    pipe::open_session $folder
 }
 
 # Temperature and supply that a circuit runs at, from its operating point
@@ -433,8 +363,8 @@ proc upset::hold_conditions {label found temp vdd} {
 
 # Loads a circuit file, prints its temperature and supply and holds them to the corner's
 proc upset::load {path label temp vdd} {
-    send "source [file normalize $path]"
-    set found [conditions [send "op\nprint v(vdd)"]]
+    pipe::send "source [file normalize $path]"
+    set found [conditions [pipe::send "op\nprint v(vdd)"]]
     puts [format "circuit %-24s %.2f C, %.4f V" $label [dict get $found temp] [dict get $found vdd]]
     hold_conditions $label $found $temp $vdd
 }
@@ -536,7 +466,7 @@ proc upset::run_result {run vdd lines} {
 proc upset::transient {run vdd} {
     variable transients
     incr transients
-    return [run_result $run $vdd [send [run_commands $run $vdd]]]
+    return [run_result $run $vdd [pipe::send [run_commands $run $vdd]]]
 }
 
 # ---------------------------------------------------------------- searches
@@ -736,7 +666,7 @@ proc upset::evaluate_delay {description vdd} {
         return {}
     }
     set half [expr {$vdd / 2.0}]
-    set found [spice::values [join [send "meas tran evaluate_delay trig v($node) val=$half rise=1 targ v(y) val=$half rise=1"] \n]]
+    set found [spice::values [join [pipe::send "meas tran evaluate_delay trig v($node) val=$half rise=1 targ v(y) val=$half rise=1"] \n]]
     return [spice::value $found evaluate_delay]
 }
 

@@ -80,9 +80,15 @@ The study checks itself as it goes. The injected charge of three pulses must com
 
 ## Characterisation
 
-`char/char.tcl` characterises every drawn cell at the two corners of the locked specification (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C) and writes one Liberty file per corner, in the kit's units and thresholds. It runs ngspice in batch mode on the netlists that `signoff extract` writes, with the kit's `cornerMOSlv.lib` and a copy of the kit's `.spiceinit` in each run folder under `build/char/`. Each cell at each corner is one ngspice session, which loads the models once and loops over the kit's 7 by 7 grid of input slews and loads. `JOBS` sessions run at once (the core count by default), and the whole characterisation takes about 4.5 minutes on two cores.
+`char/char.tcl` characterises every drawn cell at the two corners of the locked specification (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C) and writes one Liberty file per corner, in the kit's units and thresholds. It runs ngspice on the netlists that `signoff extract` writes, with the kit's `cornerMOSlv.lib` and a copy of the kit's `.spiceinit` in each run folder under `build/char/`. Each cell at each corner is one ngspice session, which loads the models once and loops over the kit's 7 by 7 grid of input slews and loads. `JOBS` sessions run at once (the core count by default). In a run on two cores (`JOBS=2`) on this change, the whole characterisation of the five drawn cells at both corners took 102 s, against about 4.5 minutes for the bisection that it replaced. `build/char/report.txt` gives, for each cell and corner, the grid transients of each table with their mean and longest length, and for each domino cell the transients per constraint value.
 
-The input edges are not straight ramps. For each corner the characteriser first loads an extracted `sg13g2_inv_1` so that its 20 % to 80 % slew equals each grid slew, records its output edges, and writes them into the Liberty file as the `normalized_driver_waveform` tables `kit_inverter_rise` and `kit_inverter_fall`, which every input pin names. A measured edge first moves the wrong way by about 1 % (Miller kick-back), so each row holds the time of the last crossing of each share of the swing, which never decreases. The sign-off command drives the row nearest each slew, and the characteriser drives its own sources from the same rows. The same machinery runs `sg13g2_inv_1` at the kit's point of 96.6 ps and 23.4 fF, and `tests/char.test` holds it to the kit's typical and slow Liberty within 3 %.
+A domino cell's constraints are searched in a second session for each corner, which `char/constraints.tcl` drives through a pipe so that each transient is chosen from the ones before it. The margin of a run is zero where the cell's verdict changes (the tests are on the cell pages) and grows with the offset. Where `Y` must stay low, the margin is the log of the bound over the peak of `Y`. Where `Y` must make a full pulse, it is the log of the bound's distance from VDD over the peak's, and for `hold_rising` it is the level of `Y` at the end less 90 % of VDD. On those log scales the peak moves nearly in proportion to the offset near the edge. The end level of `hold_rising` is a step, since the keeper latches `dyn` one way or the other. Each value starts from a prediction out of the values found before it: the plane through its three neighbours in the same table, the extended line at an edge of the table, or the same table of the data pin searched before. The first pin's tables borrow the steps of another constraint until they have a line of their own. A 16 ps bracket around the prediction (64 steps of the 0.25 ps resolution) is widened only while it holds no sign change, and closed to 0.25 ps by regula falsi with Illinois weights, taking a step on the parabola through the last three points where that falls inside the bracket. The step margin of `hold_rising` is bisected. A margin that is flat across a sign change, falls where it should grow, or has no sign change in the table's range stops the characterisation with an error. In the run above, `dom_and2_x1` took 6.16 transients per value at tt and 6.33 at ss (5.70 and 5.94 on its second pin), against 17.3 for the bisection, and its Liberty lay within 0.42 ps (0.34 %) of the bisection's.
+
+Each run places its racing edges as early as its offset allows and ends 2 ns after the later one. A data run of a domino cell gives only the 0.5 ns base settle after the two edges that leave `Y` low (`CLK` rising with the input low, and the input falling during precharge), so its longest run at 300 fF fell from 91 ns to 55 ns. The `data-settle-short` test holds the shortened `A` table of `dom_and2_x1` at that load to the full runs within 0.1 ps and 0.1 %.
+
+Input capacitance is written as the kit writes it. Each edge's capacitance is the charge into the pin while its own edge moves, over the swing, averaged over every run of the grid, with the least and greatest as `rise_capacitance_range` and `fall_capacitance_range`, and the pin's `capacitance` is the mean of the two edges. Charge that the output's later swing draws through the gate overlap falls outside the edge at fast slews and heavy loads. The earlier figure (the worse edge, over a whole window at the two shortest slews and the lightest load) gave `sg13g2_inv_1` 3.10 fF at tt and 2.98 fF at ss, 8 % and 10 % above the kit's 2.87 fF and 2.70 fF. Measured the kit's way it gives 2.92 fF and 2.75 fF, 1.7 % and 1.6 % above, so the method accounts for most of the gap and the netlist for the rest. `tests/char.test` holds it to the kit within 3 %. The least ends of our ranges lie 6 % to 13 % below the kit's, which the kit's files do not explain, and that test is a listed miss.
+
+The input edges are not straight ramps. For each corner the characteriser first loads an extracted `sg13g2_inv_1` so that its 20 % to 80 % slew equals each grid slew, records its output edges, and writes them into the Liberty file as the `normalized_driver_waveform` tables `kit_inverter_rise` and `kit_inverter_fall`, which every input pin names. A measured edge first moves the wrong way by about 1 % (Miller kick-back), so each row holds the time of the last crossing of each share of the swing, which never decreases. The sign-off command drives the row nearest each slew, and the characteriser drives its own sources from the same rows. The same machinery runs `sg13g2_inv_1` over the grid, and `tests/char.test` holds its delays at the kit's point of 96.6 ps and 23.4 fF to the kit's typical and slow Liberty within 3 %.
 
 The domino cells are characterised as clocked cells, and their Liberty model is described on their cell pages. `tap` and `fill1` have only their area and supply pins.
 
@@ -103,6 +109,6 @@ Sign-off is the machine's `signoff` command, configured by `signoff/isdor.toml`,
 On a fresh machine, these two commands do all the set-up:
 
     make          # builds every view of every drawn cell, the Liberty files and the Verilog models included
-    make test     # rebuilds the views, runs signoff run signoff/isdor.toml (the upset study included), the device check, the template, kit, device, characteriser, Verilog, block, upset and spacing tests, and prints signoff/pending
+    make test     # rebuilds the views, runs signoff run signoff/isdor.toml (the upset study included), the device check, the template, kit, device, characteriser, constraint search, Verilog, block, upset and spacing tests, and prints signoff/pending
 
 The Verilog models need the typical Liberty, so `make` stops while `lib/isdor_tt_1p20V_25C.lib` is missing. `make test` fails when the Verilog build, the sign-off, the device check or a test fails, and ends on a line `N passed, N failed`. CI runs `.ci/run`, which calls `make test`.

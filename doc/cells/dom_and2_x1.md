@@ -104,7 +104,7 @@ Liberty describes the cell as a latch that is open while `CLK` is high, with the
 | `A`, `B` | `related_pin : "CLK"` | `setup_rising`, `hold_rising` | `fall_constraint` |
 | `A`, `B` | `related_pin : "CLK"` | `setup_falling`, `hold_falling` | `rise_constraint` |
 
-The constraint tables run over the data slew (`index_1`) and the clock slew (`index_2`), on the kit's four constraint slews. Each value is the least offset at which the cell still works, found by bisection to 0.25 ps at the lightest load of the grid (1 fF) with the other data input high. A setup is measured from the data edge to the `CLK` edge and a hold from the `CLK` edge to the data edge, both at half supply.
+The constraint tables run over the data slew (`index_1`) and the clock slew (`index_2`), on the kit's four constraint slews. Each value is the least offset at which the cell still works, found to 0.25 ps at the lightest load of the grid (1 fF) with the other data input high. The search (see the README) closes a bracket on a margin that is zero where the test in the table below changes its verdict, so the values are those of a bisection on the same test, within its resolution. A setup is measured from the data edge to the `CLK` edge and a hold from the `CLK` edge to the data edge, both at half supply.
 
 | Constraint | Race | The cell works when `Y` |
 |---|---|---|
@@ -135,10 +135,10 @@ Constraints of `A` and `B` at the shortest data and clock slews (18.6 ps):
 
 | Constraint | `A` at tt | `B` at tt | `A` at ss | `B` at ss |
 |---|---|---|---|---|
-| `setup_rising` | -48.3 ps | -43.4 ps | -69.1 ps | -62.1 ps |
-| `hold_rising` | 71.6 ps | 66.6 ps | 106.2 ps | 98.5 ps |
-| `setup_falling` | 53.6 ps | 59.3 ps | 82.2 ps | 91.4 ps |
-| `hold_falling` | -34.7 ps | -40.7 ps | -50.8 ps | -60.1 ps |
+| `setup_rising` | -48.2 ps | -43.3 ps | -68.9 ps | -62.1 ps |
+| `hold_rising` | 71.4 ps | 66.4 ps | 105.9 ps | 98.2 ps |
+| `setup_falling` | 53.7 ps | 59.4 ps | 82.2 ps | 91.4 ps |
+| `hold_falling` | -34.7 ps | -40.7 ps | -50.9 ps | -60.2 ps |
 
 ## Faults
 
