@@ -26,7 +26,7 @@ set strap_width 1.20
 set strap_pitch 12.48
 set strap_offset 3.12
 
-# libraries and netlist
+# libraries, netlist and constraints
 read_lef $tech_lef
 read_lef [file join $root lef $template::site_name.lef]
 foreach lef [lsort [glob [file join $root lef *.lef]]] {
@@ -34,8 +34,10 @@ foreach lef [lsort [glob [file join $root lef *.lef]]] {
         read_lef $lef
     }
 }
+read_liberty [file join $root lib isdor_tt_1p20V_25C.lib]
 read_verilog [file join $root block tree.v]
 link_design tree
+read_sdc [file join $root block block.sdc]
 set block [ord::get_db_block]
 
 # floorplan: whole rows and sites, at the wanted utilisation or just above
@@ -89,8 +91,13 @@ pdngen
 # pins on the die edge
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
-# placement
-global_placement -density $placement_density
+# placement and global routing driven by the typical timing, with wire RC of Metal2 and Metal3.
+# Timing-driven placement runs the resizer, which would remove buffers of tree.v, so every
+# instance is kept as it stands.
+set_wire_rc -signal -layer Metal2
+set_wire_rc -clock -layer Metal3
+set_dont_touch [get_cells *]
+global_placement -density $placement_density -timing_driven
 detailed_placement
 filler_placement $end_cell
 check_placement -verbose

@@ -174,6 +174,9 @@ proc magfile::read_mag {path} {
                     if {[dict exists $strings $name]} {
                         mag_error $path $number "second $name property"
                     }
+                    if {[string match MASKHINTS_* $name] && ![regexp "^(\\s*$integer\\s+$integer\\s+$integer\\s+$integer)*\\s*\$" $value]} {
+                        mag_error $path $number "$name \"$value\" is not a list of integer rects"
+                    }
                     dict set strings $name $value
                 } else {
                     mag_error $path $number "cannot parse property line \"$line\""

@@ -434,6 +434,24 @@ proc template_check::nwell {mag gds} {
             lappend failures "NWell reaches y [um $y1], below [um $bottom]"
         }
     }
+    lappend failures {*}[side_failures $polygons NWell [cell_width $mag]]
+    return $failures
+}
+
+# A well or implant shape past the cell's left or right side overlaps its neighbour in the row.
+# For pSD only the drawn hint is held: the kit's GDS rules grow pSD 0.18 um around p-diffusion,
+# which the template keeps 0.105 um from the side.
+proc template_check::side_failures {polygons what width} {
+    set failures {}
+    foreach polygon $polygons {
+        lassign [bbox $polygon] x1 - x2
+        if {$x1 < 0} {
+            lappend failures "$what reaches x [um $x1], past the left side"
+        }
+        if {$x2 > $width} {
+            lappend failures "$what reaches x [um $x2], past the right side at [um $width]"
+        }
+    }
     return $failures
 }
 
@@ -479,7 +497,21 @@ proc template_check::psd {mag gds} {
             lappend failures "pSD reaches y [um $y2], above [um $top]"
         }
     }
+    lappend failures {*}[side_failures [hint_rects $mag MASKHINTS_PSD] "pSD (drawn)" [cell_width $mag]]
     return $failures
+}
+
+# The rects of a mask-hint property in nanometres, as polygons; none where the property is
+# missing or empty. The reader has held the property to whole rects of integers.
+proc template_check::hint_rects {mag name} {
+    if {![dict exists $mag strings $name]} {
+        return {}
+    }
+    set polygons {}
+    foreach {x1 y1 x2 y2} [dict get $mag strings $name] {
+        lappend polygons [rect_polygon [lmap number [list $x1 $y1 $x2 $y2] {expr {$number * [grid_nm]}}]]
+    }
+    return $polygons
 }
 
 proc template_check::extent_failures {items what bottom top} {

@@ -13,7 +13,9 @@ set cell_width [expr {3 * $template::site_width}]
 set row_height $template::row_height
 
 # Every valid case and the checks it must fail; an empty list means it must pass.
-# Cases named dev_* belong to the device check.
+# Cases named dev_* belong to the device check. buf_x2_nwell_left_35nm is a layout mutant
+# whose NWell grew 35 nm past the left side, which no other check of make test caught; the
+# drawn cells stand for the NWell and pSD exactly at each side.
 set expected {
     inv_x1_width_past_wide              width
     inv_x1_width_past_narrow            width
@@ -33,11 +35,16 @@ set expected {
     inv_x1_nwell_bottom_low             nwell
     inv_x1_nwell_top_short              nwell
     inv_x1_nwell_right_short            nwell
+    inv_x1_nwell_left_past              nwell
+    inv_x1_nwell_right_past             nwell
+    buf_x2_nwell_left_35nm              nwell
 
     inv_x1_psd_bottom_short             psd
     inv_x1_psd_top_short                psd
     inv_x1_psd_top_past                 psd
     inv_x1_psd_right_short              psd
+    inv_x1_psd_left_past                psd
+    inv_x1_psd_right_past               psd
     inv_x1_psd_hint_empty               psd
     tap_psd_left_close                  psd
     tap_psd_right_close                 psd
@@ -532,6 +539,26 @@ test cell-mag-missing {the whole check stops on a missing .mag} -body {
 test cell-mag-three-numbers {the whole check stops on a rect with three numbers} -body {
     template_check::cell [file join $cases bad_rect_three_numbers.mag] [case_gds inv_x1_ndiff_top_at]
 } -returnCodes error -match glob -result {*cannot parse "rect 24 54 92"*}
+
+test cell-psd-hint-garbled {the whole check stops on a pSD hint that is not whole rects} -body {
+    template_check::cell [file join $cases bad_psd_hint_three_numbers.mag] [file join $root build gds inv_x1.gds]
+} -returnCodes error -match glob -result {*bad_psd_hint_three_numbers.mag line * MASKHINTS_PSD "0 324 288" is not a list of integer rects}
+
+# The kit's GDS rules grow pSD 0.18 um around p-diffusion, and the template keeps diffusion
+# 0.105 um from the side, so the pSD of the GDS reaches past the left side of a drawn cell
+test psd-gds-inside-sides {the pSD of each drawn cell's GDS lies inside its left and right sides} -body {
+    set misses {}
+    foreach path $drawn {
+        set name [file rootname [file tail $path]]
+        set mag [magfile::read_mag $path]
+        set gds [gdsfile::read_gds [file join $root build gds $name.gds]]
+        foreach message [template_check::side_failures [template_check::gds_polygons_nm $gds $template_check::psd] pSD \
+                [template_check::cell_width $mag]] {
+            lappend misses "$name: $message"
+        }
+    }
+    set misses
+} -result {}
 
 test cell-mag-unknown-section {the whole check stops on an unknown section} -body {
     template_check::cell [file join $cases bad_unknown_section.mag] [case_gds inv_x1_ndiff_top_at]

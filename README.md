@@ -17,7 +17,7 @@ The committed LEF, CDL, Liberty and Verilog are compared with a fresh build on e
 
 ## Row template
 
-The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, and the band stops at the row edge. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds Via1 landings, clear of the rails, on at least two crossings of a horizontal track and a site centre. Diffusion keeps half of Act.b from the cell's left and right sides, and every contacted source, drain or tap terminal with room for two Cont cuts holds two. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
+The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, stop at the cell's sides, and the band stops at the row edge. The template check holds the NWell of the GDS and the drawn band inside the sides. The pSD that Magic's GDS rules grow 0.18 um around p-diffusion reaches 75 nm past the left side of every cell, where the neighbour's band covers it, and the test that would hold it inside is a listed miss. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds Via1 landings, clear of the rails, on at least two crossings of a horizontal track and a site centre. Diffusion keeps half of Act.b from the cell's left and right sides, and every contacted source, drain or tap terminal with room for two Cont cuts holds two. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
 
 The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its own pSD band, well below the row edge, so that the band stays whole along the edge and a tap meets the cell across the VDD rail, another tap included, as any other cell does.
 
@@ -94,7 +94,7 @@ The domino cells are characterised as clocked cells, and their Liberty model is 
 
 ## Routed block
 
-`block/tree.v` is a two-level tree of `dom_and2_x1`, 16 gates fed from the block's inputs and 8 on their outputs, with a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
+`block/tree.v` is a two-level tree of `dom_and2_x1`, 16 gates fed from the block's inputs and 8 on their outputs, with a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
 
 `block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a `dom_and2_x1` constraint arc, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
 
