@@ -14,6 +14,8 @@ Vbuf vbuf 0 {vdd}
 Vkbuf vkbuf 0 {vdd}
 Vdom vdom 0 {vdd}
 Vkand vkand 0 {vdd}
+Vdor vdor 0 {vdd}
+Vkor vkor 0 {vdd}
 Vref vref 0 {vdd}
 
 * input waveforms, shaped by the chains below
@@ -86,6 +88,28 @@ Xkand_l2 kand_l2 kand_x vdrv vdrv 0 sg13g2_and2_1
 Xkand_l3 kand_l3 kand_x vdrv vdrv 0 sg13g2_and2_1
 Xkand_l4 kand_l4 kand_x vdrv vdrv 0 sg13g2_and2_1
 
+* dom_or2_x1 against sg13g2_or2_1
+* As for dom_and2_x1, with B held low for both cells, so that A alone moves the output.
+Xdor_c1 dor_cm s_clock vdrv 0 sg13g2_inv_1
+Xdor_c2 dor_clk dor_cm vdrv 0 sg13g2_inv_1
+Xdor_a1 dor_am s_data vdrv 0 sg13g2_inv_1
+Xdor_a2 dor_a dor_am vdrv 0 sg13g2_inv_1
+Xdor dor_clk dor_a 0 dor_y vdor 0 dom_or2_x1
+Xdor_lc1 dor_lcm s_clock vdrv 0 sg13g2_inv_1
+Xdor_lc2 dor_lclk dor_lcm vdrv 0 sg13g2_inv_1
+Xdor_l1 dor_lclk dor_y 0 dor_l1 vdrv 0 dom_or2_x1
+Xdor_l2 dor_lclk dor_y 0 dor_l2 vdrv 0 dom_or2_x1
+Xdor_l3 dor_lclk dor_y 0 dor_l3 vdrv 0 dom_or2_x1
+Xdor_l4 dor_lclk dor_y 0 dor_l4 vdrv 0 dom_or2_x1
+
+Xkor_a1 kor_am s_data vdrv 0 sg13g2_inv_1
+Xkor_a2 kor_a kor_am vdrv 0 sg13g2_inv_1
+Xkor kor_x kor_a 0 vkor 0 sg13g2_or2_1
+Xkor_l1 kor_l1 kor_x 0 vdrv 0 sg13g2_or2_1
+Xkor_l2 kor_l2 kor_x 0 vdrv 0 sg13g2_or2_1
+Xkor_l3 kor_l3 kor_x 0 vdrv 0 sg13g2_or2_1
+Xkor_l4 kor_l4 kor_x 0 vdrv 0 sg13g2_or2_1
+
 * kit reference: sg13g2_inv_1 at the Liberty point of 96.6 ps input slew and 23.4 fF
 * A kit inverter's rising edge is about a third slower than its falling edge at one load, so
 * each arc has a stage of its own, whose driving inverter is loaded to bring that arc's input
@@ -147,6 +171,18 @@ set num_threads=1
 .meas tran dom_and2_x1_energy_fj param='-vdd*dom_charge*1e15'
 .meas tran sg13g2_and2_1_energy_fj param='-vdd*kand_charge*1e15'
 .meas tran dom_and2_x1_delay_ratio param='dom_and2_x1_delay_ps/sg13g2_and2_1_delay_ps'
+
+* dom_or2_x1 pair
+.meas tran dor_eval trig v(dor_a) val=half rise=1 td=1.75n targ v(dor_y) val=half rise=1 td=1.75n
+.meas tran kor_rise trig v(kor_a) val=half rise=1 td=1.75n targ v(kor_x) val=half rise=1 td=1.75n
+.meas tran kor_fall trig v(kor_a) val=half fall=1 td=1.75n targ v(kor_x) val=half fall=1 td=1.75n
+.meas tran dor_charge integ i(Vdor) from=1.75n to=4.25n
+.meas tran kor_charge integ i(Vkor) from=1.75n to=4.25n
+.meas tran dom_or2_x1_delay_ps param='dor_eval*1e12'
+.meas tran sg13g2_or2_1_delay_ps param='max(kor_rise, kor_fall)*1e12'
+.meas tran dom_or2_x1_energy_fj param='-vdd*dor_charge*1e15'
+.meas tran sg13g2_or2_1_energy_fj param='-vdd*kor_charge*1e15'
+.meas tran dom_or2_x1_delay_ratio param='dom_or2_x1_delay_ps/sg13g2_or2_1_delay_ps'
 
 * clock energy over the idle cycle from 5.25 ns, CLK rising at 5.5 ns
 .meas tran dom_idle_charge integ i(Vdom) from=5.25n to=9.25n

@@ -2,7 +2,7 @@
 #
 # The script times the routed netlist build/block/6_final.v with build/block/6_final.spef when
 # that netlist exists, and block/tree.v without parasitics otherwise. It writes a short report of
-# the worst setup and hold at each corner and of every constraint arc of dom_and2_x1, and next to
+# the worst setup and hold at each corner and of every constraint arc of the domino gates, and next to
 # it the full paths. BLOCK_NETLIST, BLOCK_SPEF (empty for none), BLOCK_SDC and BLOCK_REPORT
 # override the defaults, and relative paths in them start from the current folder.
 
@@ -112,9 +112,15 @@ proc driver_of {pin} {
     return {none ""}
 }
 
-set gates [lmap cell [get_cells -filter "ref_name == dom_and2_x1" *] {get_full_name $cell}]
+set domino {dom_and2_x1 dom_or2_x1}
+set gates {}
+foreach cell [get_cells *] {
+    if {[get_property $cell ref_name] in $domino} {
+        lappend gates [get_full_name $cell]
+    }
+}
 if {[llength $gates] == 0} {
-    fail "[shown $netlist] holds no dom_and2_x1"
+    fail "[shown $netlist] holds no domino gate"
 }
 set level {}
 foreach gate $gates {
@@ -133,7 +139,7 @@ foreach gate $gates {
     set sources {}
     foreach pin {A B} {
         lassign [driver_of [get_pins $gate/$pin]] type driver
-        lappend sources [expr {$type eq "dom_and2_x1" && [dict exists $level $driver]
+        lappend sources [expr {$type in $::domino && [dict exists $level $driver]
             && [dict get $level $driver] == 1}]
     }
     if {$sources ne {1 1}} {
@@ -163,7 +169,7 @@ proc transition {edge} {
     return [dict get {^ rise v fall} $edge]
 }
 
-# Name of the check at a path end: a dom_and2_x1 constraint arc such as setup_rising, or output_setup
+# Name of the check at a path end: a domino constraint arc such as setup_rising, or output_setup
 proc arc_of {path_end} {
     set role [$path_end check_role]
     if {[$path_end is_check]} {
@@ -235,7 +241,7 @@ foreach corner $corners {
 
 # ---------------------------------------------------------------- constraint arcs
 
-# Each constraint arc of dom_and2_x1, with the path search and the data edge that reach it
+# Each constraint arc of the domino gates, with the path search and the data edge that reach it
 set arcs {
     setup_rising  max fall
     hold_rising   min fall
@@ -248,7 +254,7 @@ set groups [list \
     2 inputs $block_inputs $data_pins(2) 0]
 
 lappend lines ""
-lappend lines "Constraint arcs of dom_and2_x1"
+lappend lines "Constraint arcs of the domino gates"
 lappend lines [format "%-14s %-5s %-8s %4s %9s %9s  %s" arc level from pins "tt (ps)" "ss (ps)" "worst endpoint at ss"]
 foreach {gate_level from starts ends needed} $groups {
     foreach {arc delay data_edge} $arcs {

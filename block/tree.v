@@ -1,4 +1,5 @@
-// Two-level dom_and2_x1 tree: y[k] = a[4k] & a[4k+1] & a[4k+2] & a[4k+3], evaluated while clk is high.
+// Two-level domino AND-OR tree: y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], evaluated while clk is
+// high, with dom_and2_x1 on level 1 and dom_or2_x1 on level 2.
 // y0_n is y0 inverted, behind y0's output buffer, so no inverter sits between two domino gates.
 
 module tree (
@@ -79,14 +80,14 @@ module tree (
     dom_and2_x1 l1_and_15 (.CLK(clk_1), .A(a31), .B(a30), .Y(l1_15));
 
     // second level
-    dom_and2_x1 l2_and_0 (.CLK(clk_2), .A(l1_1), .B(l1_0), .Y(l2_0));
-    dom_and2_x1 l2_and_1 (.CLK(clk_2), .A(l1_3), .B(l1_2), .Y(l2_1));
-    dom_and2_x1 l2_and_2 (.CLK(clk_2), .A(l1_5), .B(l1_4), .Y(l2_2));
-    dom_and2_x1 l2_and_3 (.CLK(clk_2), .A(l1_7), .B(l1_6), .Y(l2_3));
-    dom_and2_x1 l2_and_4 (.CLK(clk_2), .A(l1_9), .B(l1_8), .Y(l2_4));
-    dom_and2_x1 l2_and_5 (.CLK(clk_2), .A(l1_11), .B(l1_10), .Y(l2_5));
-    dom_and2_x1 l2_and_6 (.CLK(clk_2), .A(l1_13), .B(l1_12), .Y(l2_6));
-    dom_and2_x1 l2_and_7 (.CLK(clk_2), .A(l1_15), .B(l1_14), .Y(l2_7));
+    dom_or2_x1 l2_or_0 (.CLK(clk_2), .A(l1_1), .B(l1_0), .Y(l2_0));
+    dom_or2_x1 l2_or_1 (.CLK(clk_2), .A(l1_3), .B(l1_2), .Y(l2_1));
+    dom_or2_x1 l2_or_2 (.CLK(clk_2), .A(l1_5), .B(l1_4), .Y(l2_2));
+    dom_or2_x1 l2_or_3 (.CLK(clk_2), .A(l1_7), .B(l1_6), .Y(l2_3));
+    dom_or2_x1 l2_or_4 (.CLK(clk_2), .A(l1_9), .B(l1_8), .Y(l2_4));
+    dom_or2_x1 l2_or_5 (.CLK(clk_2), .A(l1_11), .B(l1_10), .Y(l2_5));
+    dom_or2_x1 l2_or_6 (.CLK(clk_2), .A(l1_13), .B(l1_12), .Y(l2_6));
+    dom_or2_x1 l2_or_7 (.CLK(clk_2), .A(l1_15), .B(l1_14), .Y(l2_7));
 
     // outputs
     buf_x2 out_buf_0 (.A(l2_0), .X(y0));

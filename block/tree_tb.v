@@ -68,16 +68,16 @@ module tree_tb;
         .y0_n(y0_n)
     );
 
-    // y[k] = a[4k] & a[4k+1] & a[4k+2] & a[4k+3] while clk is high
+    // y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3] while clk is high
     function [7:0] evaluated(input [31:0] v);
         integer k;
         begin
             for (k = 0; k < 8; k = k + 1)
-                evaluated[k] = v[4 * k] & v[4 * k + 1] & v[4 * k + 2] & v[4 * k + 3];
+                evaluated[k] = v[4 * k] & v[4 * k + 1] | v[4 * k + 2] & v[4 * k + 3];
         end
     endfunction
 
-    // all zeros, all ones, one zero walking over all ones, and each group alone at all ones
+    // all zeros, all ones, one input alone at one, and one pair of each group at all ones
     function [31:0] directed(input integer n);
         begin
             if (n == 0)
@@ -85,9 +85,9 @@ module tree_tb;
             else if (n == 1)
                 directed = 32'hffff_ffff;
             else if (n < 34)
-                directed = ~(32'h1 << (n - 2));
+                directed = 32'h1 << (n - 2);
             else
-                directed = 32'hf << (4 * (n - 34));
+                directed = (n % 2 ? 32'h3333_3333 : 32'hcccc_cccc) & (32'hff << (8 * ((n - 34) / 2)));
         end
     endfunction
 

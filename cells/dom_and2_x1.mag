@@ -5,7 +5,7 @@ timestamp 0
 << nwell >>
 rect 0 324 768 734
 << pmos >>
-rect 89 512 115 612
+rect 89 408 115 612
 rect 191 552 357 612
 rect 539 552 565 612
 rect 647 388 673 612
@@ -14,7 +14,7 @@ rect 89 54 115 262
 rect 191 54 217 262
 rect 253 54 279 262
 rect 539 64 565 124
-rect 647 64 673 124
+rect 647 64 673 200
 << ndiff >>
 rect 21 54 89 262
 rect 115 54 191 262
@@ -22,10 +22,12 @@ rect 217 54 253 262
 rect 279 54 347 262
 rect 471 64 539 124
 rect 565 64 647 124
-rect 673 64 741 124
+rect 579 124 647 200
+rect 673 64 741 200
 << pdiff >>
-rect 21 512 89 612
-rect 115 512 177 552
+rect 21 408 89 612
+rect 115 408 177 552
+rect 177 446 183 502
 rect 115 552 191 612
 rect 357 552 425 612
 rect 471 552 539 612
@@ -39,10 +41,14 @@ rect 301 100 333 132
 rect 301 168 333 200
 rect 485 78 517 110
 rect 593 78 625 110
+rect 593 154 625 186
 rect 695 78 727 110
+rect 695 154 727 186
 << pdc >>
 rect 35 552 67 584
+rect 35 422 67 454
 rect 137 566 169 598
+rect 137 458 169 490
 rect 379 566 411 598
 rect 485 566 517 598
 rect 593 430 625 462
@@ -53,7 +59,7 @@ rect 695 498 727 530
 rect 695 566 727 598
 << poly >>
 rect 89 18 115 54
-rect 89 262 115 512
+rect 89 262 115 408
 rect 89 612 115 648
 rect 29 286 89 346
 rect 191 18 217 54
@@ -69,7 +75,7 @@ rect 539 18 565 64
 rect 539 124 565 552
 rect 539 612 565 648
 rect 647 18 673 64
-rect 647 124 673 388
+rect 647 200 673 388
 rect 647 612 673 648
 rect 379 276 439 336
 rect 439 290 539 316
@@ -85,7 +91,7 @@ rect 0 -26 768 26
 rect 0 646 768 698
 rect 35 26 67 178
 rect 27 223 75 365
-rect 35 542 67 646
+rect 35 412 67 646
 rect 137 136 169 608
 rect 169 136 425 168
 rect 301 90 333 210
@@ -96,7 +102,7 @@ rect 219 376 261 533
 rect 301 492 485 524
 rect 485 68 517 608
 rect 369 566 421 646
-rect 593 26 625 120
+rect 593 26 625 196
 rect 593 420 625 646
 rect 695 68 741 608
 << labels >>

@@ -12,6 +12,9 @@ namespace eval bench {
     # slew of the edges that only set up a state, ns
     variable quick_slew 0.05
 
+    # time left after an edge that leaves the output where it is, ns
+    variable quiet_settle 1.0
+
     # an output that has settled lies within this share of the supply of its rail
     variable settled_share 0.005
 
@@ -31,12 +34,19 @@ namespace eval bench {
 
 # ---------------------------------------------------------------- cells
 
-# What the characteriser knows of each cell that it runs: its kind, and for logic cells its pins
+# What the characteriser knows of each cell that it runs: its kind, and for logic cells its pins.
+# A domino cell also gives the logic of its stack, the levels of the other data inputs that let
+# each input alone decide the output (enable), and the input states that keep the output low
+# (idle) or let it evaluate through a path of its own (evaluate), as the sets of inputs that are
+# high.
 proc bench::cells {} {
     return {
         inv_x1 {kind static input A output Y function "!A"}
         buf_x2 {kind static input A output X function "A"}
-        dom_and2_x1 {kind domino clock CLK data {A B} output Y function "CLK & A & B"}
+        dom_and2_x1 {kind domino clock CLK data {A B} output Y function "CLK & A & B" logic "A & B"
+            enable {A {B 1} B {A 1}} idle {{} {B} {A}} evaluate {{A B}}}
+        dom_or2_x1 {kind domino clock CLK data {A B} output Y function "CLK & (A | B)" logic "A | B"
+            enable {A {B 0} B {A 0}} idle {{}} evaluate {{A} {B}}}
         tap {kind physical}
         fill1 {kind physical}
         sg13g2_inv_1 {kind static input A output Y function "!A"}
@@ -72,6 +82,20 @@ proc bench::instance {name ports description} {
 # The larger of two figures: the worse side state, for an energy
 proc bench::worse {first second} {
     return [expr {$second > $first ? $second : $first}]
+}
+
+# The {delay slew} of the slowest of several runs
+proc bench::slowest {runs} {
+    if {![llength $runs]} {
+        error "no run to take the slowest of"
+    }
+    set found [lindex $runs 0]
+    foreach run [lrange $runs 1 end] {
+        if {[lindex $run 0] > [lindex $found 0]} {
+            set found $run
+        }
+    }
+    return $found
 }
 
 proc bench::worst {values} {
@@ -459,7 +483,11 @@ proc bench::domino_deck {name corner netlist ports description grid drivers} {
     foreach slew $slews {
         set j 0
         foreach load $loads {
-            lappend lines {*}[clock_run c${i}_$j $vdd $description $slew $load $drivers]
+            set e 0
+            foreach state [dict get $description evaluate] {
+                lappend lines {*}[clock_run c${i}_${j}_$e $vdd $description $state $slew $load $drivers]
+                incr e
+            }
             foreach pin [dict get $description data] {
                 lappend lines {*}[data_run [string tolower $pin]${i}_$j $vdd $description $pin $slew $load $drivers]
             }
@@ -485,11 +513,16 @@ proc bench::levels {description clock data} {
     return $levels
 }
 
-# CLK rises and falls with every data input high: evaluation, then precharge
-proc bench::clock_run {name vdd description slew load drivers {max_step ""}} {
+# CLK rises and falls with the data inputs of one evaluating state high and the others low:
+# evaluation, then precharge
+proc bench::clock_run {name vdd description state slew load drivers {max_step ""}} {
     set clock [dict get $description clock]
     set output [dict get $description output]
-    set run [run_plan $drivers $vdd [levels $description 0 1] [list [list $clock $slew] [list $clock $slew]] [settle $load]]
+    set levels [levels $description 0 0]
+    foreach pin $state {
+        dict set levels $pin 1
+    }
+    set run [run_plan $drivers $vdd $levels [list [list $clock $slew] [list $clock $slew]] [settle $load]]
     remember_run clock $run
     lassign [dict get $run windows] first second
     remember ${name}_1 $first
@@ -503,17 +536,15 @@ proc bench::clock_run {name vdd description slew load drivers {max_step ""}} {
 
 # CLK rises with one data input low and the others high, that input rises and makes the output
 # rise, CLK falls and the input falls again while CLK is low. The output stays low through the
-# first and the last edge, so those are given only the base settle.
+# first and the last edge, so those are given only the quiet settle.
 proc bench::data_run {name vdd description pin slew load drivers {max_step ""} {quiet_settle ""}} {
     variable quick_slew
     set clock [dict get $description clock]
     set output [dict get $description output]
-    variable settle_base
     if {$quiet_settle eq ""} {
-        set quiet_settle $settle_base
+        set quiet_settle $bench::quiet_settle
     }
-    set levels [levels $description 0 1]
-    dict set levels $pin 0
+    set levels [enabled $description $pin 0]
     set events [list [list $clock $quick_slew $quiet_settle] [list $pin $slew] [list $clock $quick_slew] [list $pin $slew $quiet_settle]]
     set run [run_plan $drivers $vdd $levels $events [settle $load]]
     remember_run "data $pin" $run
@@ -541,7 +572,7 @@ proc bench::idle_run {name vdd description slew load drivers} {
     set data [dict get $description data]
     set events {}
     set previous {}
-    foreach state [idle_states $data] {
+    foreach state [dict get $description idle] {
         foreach pin $data {
             set wanted [expr {$pin in $state}]
             set was [expr {$pin in $previous}]
@@ -570,15 +601,14 @@ proc bench::idle_run {name vdd description slew load drivers} {
     return $lines
 }
 
-# The data inputs that are high in each state that keeps the output low: none, then each alone
-# but the last (an AND needs every input high to evaluate)
-proc bench::idle_states {data} {
-    set states [list {}]
-    foreach pin $data {
-        set others [lsearch -all -inline -not -exact $data $pin]
-        lappend states $others
+# Every input's level with CLK low and one data input at a level, the others at the levels that
+# let that input alone decide the output
+proc bench::enabled {description pin level} {
+    set levels [dict create [dict get $description clock] 0 $pin $level]
+    dict for {other other_level} [dict get $description enable $pin] {
+        dict set levels $other $other_level
     }
-    return $states
+    return $levels
 }
 
 # ---------------------------------------------------------------- constraints
@@ -606,8 +636,7 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     lassign [waveform::extent $clock_row $clock_slew] clock_duration clock_lead
 
     set start 0.1
-    set levels [levels $description 0 1]
-    dict set levels $pin [expr {!$data_rises}]
+    set levels [enabled $description $pin [expr {!$data_rises}]]
     set opening {}
     if {!$rising} {
         set quick_row [row $drivers 1 $quick_slew]
@@ -775,7 +804,7 @@ proc bench::domino_read {values plan description grid vdd searched} {
     set i 0
     foreach slew $slews {
         set cycles {}
-        for {set state 0} {$state < [llength [idle_states $data]]} {incr state} {
+        for {set state 0} {$state < [llength [dict get $description idle]]} {incr state} {
             set cycle 0.0
             foreach edge {rise fall} {
                 set label k${i}_${state}_$edge
@@ -799,16 +828,24 @@ proc bench::domino_read {values plan description grid vdd searched} {
         set rows [dict create]
         set j 0
         foreach load $loads {
-            set name c${i}_$j
+            # each edge from the evaluating state that is slowest there, with the worst energy
             foreach edge {1 2} rising {1 0} {
                 set out [expr {$rising ? "rise" : "fall"}]
-                settled $values ${name}_$edge $rising $vdd
-                set window [window_of $plan ${name}_$edge]
-                dict lappend rows clock,cell_$out [delay $values ${name}_${edge}_delay]
-                dict lappend rows clock,${out}_transition [delay $values ${name}_${edge}_slew]
-                dict lappend rows clock,${out}_power [expr {[energy $values ${name}_$edge $window $vdd $load] - [lindex $idle $i]}]
-                set farads [edge_capacitance $values ${name}_$edge [string tolower $clock] $window $vdd]
-                if {$rising} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps $farads }
+                set runs {}
+                set energies {}
+                for {set e 0} {$e < [llength [dict get $description evaluate]]} {incr e} {
+                    set name c${i}_${j}_$e
+                    settled $values ${name}_$edge $rising $vdd
+                    set window [window_of $plan ${name}_$edge]
+                    lappend runs [list [delay $values ${name}_${edge}_delay] [delay $values ${name}_${edge}_slew]]
+                    lappend energies [expr {[energy $values ${name}_$edge $window $vdd $load] - [lindex $idle $i]}]
+                    set farads [edge_capacitance $values ${name}_$edge [string tolower $clock] $window $vdd]
+                    if {$rising} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps $farads }
+                }
+                set slowest [slowest $runs]
+                dict lappend rows clock,cell_$out [lindex $slowest 0]
+                dict lappend rows clock,${out}_transition [lindex $slowest 1]
+                dict lappend rows clock,${out}_power [worst $energies]
             }
             foreach pin $data {
                 set name [string tolower $pin]${i}_$j

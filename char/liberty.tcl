@@ -192,7 +192,7 @@ proc liberty_writer::domino_cell {cell} {
     set text "  cell ([dict get $cell name]) \{\n    area : [number [dict get $cell area]];\n"
     append text [leakage [dict get $cell leakage]]
     append text [power_pins]
-    append text "    latch (IQ, IQN) \{\n      enable : \"$clock\";\n      data_in : \"[join $data { & }]\";\n    \}\n"
+    append text "    latch (IQ, IQN) \{\n      enable : \"$clock\";\n      data_in : \"[dict get $description logic]\";\n    \}\n"
 
     set clock_power [dict get $result clock_power]
     set extra "      clock : true;\n"

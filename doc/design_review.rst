@@ -222,7 +222,7 @@ The plan changed again after those measurements, and this review read the change
 Review of the changes after the central block
 ---------------------------------------------
 
-This review read the changes to the constraint search and the upset study after the central cells, the block and a first measurement of the drawn ``dom_and2_x1``'s critical charges. Row T3 (sizing for the evaluate-on state) belongs to the part that resizes the gate, and is added with it.
+This review read the changes to the constraint search and the upset study after the central cells, the block and a first measurement of the drawn ``dom_and2_x1``'s critical charges.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,11 @@ This review read the changes to the constraint search and the upset study after 
      - high
      - The constraints are searched on a continuous margin, each value from a prediction out of the values already found, in a 16 ps bracket that is widened only where it holds no sign change and closed to the same 0.25 ps by regula falsi. The step margin of ``hold_rising``, where the keeper latches ``dyn``, is bisected inside that bracket. The characterisation share of CI is 20 min on 2 cores.
      - ``build/char/report.txt`` and the log of ``.ci/run`` give the transients per constraint value: for ``dom_and2_x1`` 6.16 at tt and 6.33 at ss, against 17.3 for the bisection, and 5.70 and 5.94 on its second pin, so the release's 19 data pins project to about 6.0 and 6.2 per value, some 7,300 to 7,500 transients per corner. The Liberty of the new search lay within 0.42 ps (0.34 %) of the bisection's, inside the 1 % of the ``rebuilt`` check. ``tests/search.test`` runs the search on brackets that widen once and twice, on a range with no sign change, and on margins that are flat or fall back, each of which must fail.
+   * - T3
+     - The sizing rule left out evaluate on. ``Y`` there is held high by the 1.12 um PMOS (31.4 fC, 0.94 at ss), which a wider NMOS does not help, and ``dyn`` is held low by three series devices (28.6 fC, 0.86), which no keeper helps. A strong conditional keeper that turns on once ``dyn`` reads high would latch a struck ``dyn`` high.
+     - medium
+     - The output PMOS, the stack and the foot were sized by the study as well. On copies of the extracted netlist, ``Y`` in evaluate on reaches the target only with an output PMOS of 1.30 um and ``dyn`` in evaluate on only with a stack and foot of 1.40 um, each beyond the band that a single finger fills, and a second stack finger does not fit 8 sites. Both states stay short and pending, and the phase-2 conditional keeper is to be simulated in evaluate on before it is counted on.
+     - The sizing table on the ``dom_and2_x1`` page, made by ``upset/sizing.tcl`` (``tests/sizing.test``), and the evaluate-on rows of the ``upset`` bench of ``signoff run``, which ``signoff/pending`` lists with their figures.
    * - T4
      - ``signoff`` puts the corner's models, temperature and supply into a deck's main circuit only. A circuit loaded with ``source`` ran at 27 C and its own 1.2 V while the main circuit ran at 125 C, and no guard fired, so ss rows would read 0.85 where the gate gives 0.53.
      - high

@@ -78,7 +78,7 @@ proc read_report {path} {
             continue
         } elseif {$line eq "Worst slack"} {
             set section worst
-        } elseif {$line eq "Constraint arcs of dom_and2_x1"} {
+        } elseif {$line eq "Constraint arcs of the domino gates"} {
             set section arcs
         } elseif {$section eq "worst" && [regexp {^check\s+corner\s+slack \(ps\)\s+arc\s+endpoint} $line]} {
             continue
@@ -247,7 +247,7 @@ test timing-met {the block meets setup and hold at tt and ss under block/block.s
 } -result {{setup tt met} {hold tt met} {setup ss met} {hold ss met}}
 
 # Level 2 sees block inputs only through the rising A to Y arc of level 1.
-test timing-arcs {every constraint arc of dom_and2_x1 is timed on level 1 from the inputs and on level 2 from level 1} -body {
+test timing-arcs {every constraint arc of the domino gates is timed on level 1 from the inputs and on level 2 from level 1} -body {
     set report [read_report [run_sta [file join $run_folder timing.rpt] {}]]
     lmap row [dict get $report arcs] {
         list [dict get $row arc] [dict get $row level] [dict get $row from] [dict get $row pins]
@@ -394,7 +394,7 @@ test sim-tree {block/tree.v computes y and y0_n for every vector, with each outp
 
 test sim-planted {a wrong expectation planted by the test is reported as the one mismatch} -body {
     dict get [simulate $tree {PLANTED_VECTOR 5 PLANTED_OUTPUT 3}] mismatches
-} -result {{mismatch vector 5 high y3 = 1, expected 0}}
+} -result {{mismatch vector 5 high y3 = 0, expected 1}}
 
 test sim-no-vectors {a testbench run without vectors fails as comparing nothing} -body {
     simulate $tree {VECTORS 0}

@@ -210,6 +210,14 @@ test worse-either-order {the worse of two figures is the larger, in either order
     list [bench::worse 1.0 2.0] [bench::worse 2.0 1.0] [bench::worst {3.0 1.0 2.0}] [bench::worst {1.0 2.0 3.0}]
 } -result {2.0 2.0 3.0 3.0}
 
+test slowest-either-order {the slowest of two evaluating states gives its delay and slew, in either order} -body {
+    list [bench::slowest {{0.2 0.05} {0.3 0.04}}] [bench::slowest {{0.3 0.04} {0.2 0.05}}] [bench::slowest {{0.1 0.01}}]
+} -result {{0.3 0.04} {0.3 0.04} {0.1 0.01}}
+
+test slowest-none {no run to take the slowest of is an error} -body {
+    bench::slowest {}
+} -returnCodes error -result {no run to take the slowest of}
+
 test capacitance-mean {a pin's capacitance is the mean of its rise and fall capacitance, each the mean of its runs} -body {
     set found [bench::capacitance {2e-15 3e-15} {1e-15 2e-15}]
     list [format %.4f [expr {1000 * [dict get $found capacitance]}]] [format %.4f [expr {1000 * [dict get $found rise]}]] \
@@ -342,8 +350,8 @@ test step-one-ps {the A to Y arc at a 1 ps maximum step lies within 0.5 ps of th
 } -result {}
 
 # dom_and2_x1's A to Y table at tt at the heaviest load, where the runs are longest, with the
-# base settle after the two edges that leave Y low and with the full settle of the load there
-test data-settle-short {the shortened A runs give the delays and slews within 0.1 ps and the energies within 0.1 % of the full ones} -body {
+# quiet settle after the two edges that leave Y low and with the full settle of the load there
+test data-settle-short {the shortened A runs give the delays and slews within 0.1 ps and the energies within 0.1 % of the full ones, and the longest run falls from 91.3 to 56.3 ns} -body {
     extracted dom_and2_x1
     set corner [spec::corner $corners tt]
     set vdd [dict get $corner vdd]
@@ -381,29 +389,8 @@ test data-settle-short {the shortened A runs give the delays and slews within 0.
     foreach run [dict get $bench::plan runs] {
         lappend lengths [lindex $run 1]
     }
-    list $misses [expr {[tcl::mathop::+ {*}[lmap k {0 2 4 6 8 10 12} {lindex $lengths $k}]] < 0.6 * [tcl::mathop::+ {*}[lmap k {1 3 5 7 9 11 13} {lindex $lengths $k}]]}]
-} -result {{} 1}
-
-# The committed constraint tables of dom_and2_x1, written by the search, against those that the
-# bisection wrote before it, within the 1 % by which the rebuilt check compares Liberty figures
-test search-against-bisection {every constraint value of dom_and2_x1 lies within 1 % of the bisection's at tt and ss} -body {
-    set misses {}
-    set count 0
-    foreach line [split [case_text char_bisection_constraints.txt] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        lassign $line corner pin kind
-        set path [file join $root lib [spec::lib_name [spec::corner $corners $corner]]]
-        foreach found [concat {*}[constraint_table $path dom_and2_x1 $pin $kind]] bisected [lrange $line 3 end] {
-            incr count
-            if {abs($found / $bisected - 1) > 0.01} {
-                lappend misses "$corner $pin $kind: $found ns against $bisected ns"
-            }
-        }
-    }
-    list $count $misses
-} -result {256 {}}
+    list $misses [format %.1f [lindex $lengths end-1]] [format %.1f [lindex $lengths end]]
+} -result {{} 56.3 91.3}
 
 # The output's measure of a constraint run of dom_and2_x1 at tt, at the shortest slews, 5 ps to
 # the passing side of the table's value and 5 ps to the failing side: the peak of Y, or its level

@@ -343,4 +343,64 @@ test plan-missing {a search folder with no plan stops the search} -body {
     list $code $output
 } -match glob -result {1 {constraint search: the plan */no_plan/plan.tcl is missing*}}
 
+# ---------------------------------------------------------------- second simulation
+
+# One constraint of dom_and2_x1 at tt, at the second data and clock slew: the characteriser's
+# search from the committed Liberty's value, and a bisection of the whole range as the search
+# closes a step, both on the same margin in one ngspice session
+proc both_ways {kind} {
+    global root run_folder
+    set corners [spec::corners [file join $root signoff isdor.limits.toml]]
+    set corner [spec::corner $corners tt]
+    set netlist [char::netlist_path dom_and2_x1]
+    if {![file exists $netlist]} {
+        error "$netlist is missing; run make lib"
+    }
+    set description [bench::cell dom_and2_x1]
+    set grid [spec::grid [char::kit_lib $corner]]
+    set lib [file join $root lib [spec::lib_name $corner]]
+    set drivers [waveform::from_liberty $lib]
+    set folder [char::search_folder [file join $run_folder both_$kind] dom_and2_x1 $corner $netlist \
+        [spec::netlist $netlist dom_and2_x1] $description $grid $drivers]
+    source [file join $folder plan.tcl]
+    set id [bench::constraint_id $kind A 1 1]
+    foreach item [dict get $plan order] {
+        if {[lindex $item 0] eq $id} {
+            set constraint [lindex $item 5]
+        }
+    }
+    set text [kit_reference::read_liberty $lib]
+    set body [kit_reference::one_group [kit_reference::one_group $text cell dom_and2_x1 $lib] pin A $lib]
+    foreach timing [kit_reference::groups $body timing "" $lib] {
+        if {[regexp "timing_type\\s*:\\s*$kind\\s*;" $timing] && [regexp {values\s*\(([^)]*)\)} $timing -> content]} {
+            set rows [regexp -all -inline {"[^"]*"} $content]
+            set committed [string trim [lindex [split [string trim [lindex $rows 1] \"] ,] 1]]
+        }
+    }
+    pipe::open_session $folder
+    pipe::send "source [file join $folder circuit.sp]\nset numdgt=15"
+    set margin [list constraints::margin $id $constraint [dict get $corner vdd]]
+    set low [dict get $constraint low]
+    set high [dict get $constraint high]
+    set code [catch {
+        set searched [dict get [search::solve $low $high $committed $margin [bench::constraint_shape $constraint]] value]
+        set bisected [dict get [search::solve $low $high "" $margin step] value]
+    } message]
+    pipe::close_session
+    if {$code} {
+        error $message
+    }
+    return [list $searched $bisected]
+}
+
+test search-against-bisection-peak {setup_rising of A, a continuous margin, lies within 0.3 ps of a bisection of the whole range} -body {
+    lassign [both_ways setup_rising] searched bisected
+    expr {abs($searched - $bisected) <= 0.0003}
+} -result 1
+
+test search-against-bisection-step {hold_rising of A, a step, lies within 0.3 ps of a bisection of the whole range} -body {
+    lassign [both_ways hold_rising] searched bisected
+    expr {abs($searched - $bisected) <= 0.0003}
+} -result 1
+
 cleanupTests

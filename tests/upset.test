@@ -317,9 +317,10 @@ test keeper-strong {a keeper strong enough to stop evaluation is reported as not
     delay_at_ss strong_keeper $netlist
 } -result {}
 
-test keeper-drawn {the drawn keeper evaluates at ss, near the 458.8 ps of the keeper bench} -body {
+# 504.5 ps is the keeper bench's figure at ss after the resize of dom_and2_x1 (signoff sim)
+test keeper-drawn {the drawn keeper evaluates at ss, near the 504.5 ps of the keeper bench} -body {
     set delay [delay_at_ss drawn_keeper $extracted]
-    expr {abs($delay * 1e12 - 458.8) < 10}
+    expr {abs($delay * 1e12 - 504.5) < 10}
 } -result 1
 
 # ---------------------------------------------------------------- the reference against a hand calculation

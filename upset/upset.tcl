@@ -54,6 +54,7 @@ namespace eval upset {
     # domino gates: the input next to dyn, the inputs in series with it, the parallel branches
     variable gates {
         dom_and2_x1 {next A series {B} parallel {}}
+        dom_or2_x1 {next A series {} parallel {B}}
     }
     variable reference sg13g2_inv_1
     variable loads 4

@@ -32,14 +32,40 @@ module dom_and2_x1 (CLK, A, B, Y);
 
     // delays at 1 fF
     specify
-        (posedge CLK => (Y : 1'b1)) = 0.0699629;  // rising_edge cell_rise
-        (negedge CLK => (Y : 1'b0)) = 0.112806;  // falling_edge cell_fall
-        (A +=> Y) = 0.060461;  // cell_rise only
-        (B +=> Y) = 0.0661582;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.0482387, 0.0714134);
-        $setuphold(negedge CLK, posedge A, 0.0536634, -0.0346688);
-        $setuphold(posedge CLK, negedge B, -0.0433024, 0.0664134);
-        $setuphold(negedge CLK, posedge B, 0.0593692, -0.0406622);
+        (posedge CLK => (Y : 1'b1)) = 0.0788666;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0652343;  // falling_edge cell_fall
+        (A +=> Y) = 0.0681838;  // cell_rise only
+        (B +=> Y) = 0.0739605;  // cell_rise only
+        $setuphold(posedge CLK, negedge A, -0.0546562, 0.0788761);
+        $setuphold(negedge CLK, posedge A, 0.0643761, -0.040579);
+        $setuphold(posedge CLK, negedge B, -0.0497502, 0.0738761);
+        $setuphold(negedge CLK, posedge B, 0.0701924, -0.0463305);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module dom_or2_x1 (CLK, A, B, Y);
+    input CLK;
+    input A;
+    input B;
+    output Y;
+
+    reg IQ;
+    always @* if (CLK) IQ = A | B;
+    wire IQN = ~IQ;
+    assign Y = CLK & IQ;
+
+    // delays at 1 fF
+    specify
+        (posedge CLK => (Y : 1'b1)) = 0.0638787;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0662648;  // falling_edge cell_fall
+        (A +=> Y) = 0.0565777;  // cell_rise only
+        (B +=> Y) = 0.0567807;  // cell_rise only
+        $setuphold(posedge CLK, negedge A, -0.045184, 0.0620255);
+        $setuphold(negedge CLK, posedge A, 0.0527755, -0.0350816);
+        $setuphold(posedge CLK, negedge B, -0.0449683, 0.0617755);
+        $setuphold(negedge CLK, posedge B, 0.0530223, -0.0352046);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ The committed LEF, CDL, Liberty and Verilog are compared with a fresh build on e
 
 ## Row template
 
-The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, stop at the cell's sides, and the band stops at the row edge. The template check holds the NWell of the GDS and the drawn band inside the sides. The pSD that Magic's GDS rules grow 0.18 um around p-diffusion reaches 75 nm past the left side of every cell, where the neighbour's band covers it, and the test that would hold it inside is a listed miss. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds Via1 landings, clear of the rails, on at least two crossings of a horizontal track and a site centre. Diffusion keeps half of Act.b from the cell's left and right sides, and every contacted source, drain or tap terminal with room for two Cont cuts holds two. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
+The rails are Metal1, centred on the row edges and narrow enough that a Via1 landing on the first or last pin track keeps the Metal1 space to the rail. The NWell and the pSD band run over the whole cell width, stop at the cell's sides, and the band stops at the row edge. The template check holds the NWell of the GDS and the drawn band inside the sides. The pSD that Magic's GDS rules grow 0.18 um around p-diffusion reaches 75 nm past the left side of every cell with p-diffusion, and 45 nm past the right side of the domino cells, where the neighbour's band covers it, and the test that would hold it inside is a listed miss. The band is written as a `string MASKHINTS_PSD` line in each `.mag`, because Magic 8.3.629 saves an empty property from `property MASKHINTS_PSD`. A signal pin is a Metal1 shape that holds Via1 landings, clear of the rails, on at least two crossings of a horizontal track and a site centre. Diffusion keeps half of Act.b from the cell's left and right sides, and every contacted source, drain or tap terminal with room for two Cont cuts holds two. Every number of the row is in `tech/template.tcl`, and the template tests read each cell and its GDS back against it.
 
 The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its own pSD band, well below the row edge, so that the band stays whole along the edge and a tap meets the cell across the VDD rail, another tap included, as any other cell does.
 
@@ -30,6 +30,7 @@ The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its
 | `tap` | ties NWell to VDD and substrate to VSS | 3 | 4.838 | none | |
 | `fill1` | rails and wells | 1 | 1.613 | `sg13g2_fill_1` | 1.814 |
 | `dom_and2_x1` | Y = CLK & A & B, footed domino | 8 | 12.902 | `sg13g2_and2_1` | 9.072 |
+| `dom_or2_x1` | Y = CLK & (A \| B), footed domino | 8 | 12.902 | `sg13g2_or2_1` | 9.072 |
 
 Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The other domino cells, the tie cells and `fill2` are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures.
 
@@ -37,7 +38,7 @@ Every row begins and ends with `fill1`. The sign-off configuration names it as t
 
 ## Verilog model
 
-`verilog/isdor.v` holds a module for every cell of the typical Liberty, with the Liberty function as its body and a `specify` block of delays, setups, holds and least pulse widths. Power pins are not ports, and `tap` and `fill1` are modules without ports. Every number in a `specify` block is a Liberty table entry at one stated point, an input slew of 18.6 ps (the grid's first) and, for delays, the grid load nearest to four `inv_x1` A pins. Note that the grid's first two loads are 1 and 23.4 fF, so an `inv_x1` input below 3.05 fF puts the point at 1 fF. An arc that Liberty gives for one output edge only, such as `A` to `Y` of a domino gate, has a single delay. The setups and holds of a domino gate's data pins against `CLK` become `$setuphold` where Liberty gives both for the same pair of edges, and `$setup` or `$hold` otherwise.
+`verilog/isdor.v` holds a module for every cell of the typical Liberty, with the Liberty function as its body and a `specify` block of delays, setups, holds and least pulse widths. Power pins are not ports, and `tap` and `fill1` are modules without ports. Every number in a `specify` block is a Liberty table entry at one stated point, an input slew of 18.6 ps (the grid's first) and, for delays, the grid load nearest to four `inv_x1` A pins. Note that the grid's first two loads are 1 and 23.4 fF, so an `inv_x1` input below 3.05 fF puts the point at 1 fF, as the `inv_x1` of the typical Liberty (2.94 fF) does now. An arc that Liberty gives for one output edge only, such as `A` to `Y` of a domino gate, has a single delay. The setups and holds of a domino gate's data pins against `CLK` become `$setuphold` where Liberty gives both for the same pair of edges, and `$setup` or `$hold` otherwise.
 
 The sign-off command only checks that each delay lies within its table. `check/verilog_model.tcl` reads the Liberty apart from the generator and holds every one of these numbers to the exact table entry, and `tests/verilog.test` runs it on our own cases and on the committed model. The Liberty reader of the generator (`scripts/liberty.tcl`) stops on anything it cannot parse and names the file, the group and its line.
 
@@ -84,7 +85,7 @@ The study checks itself as it goes. The injected charge of three pulses must com
 
 A domino cell's constraints are searched in a second session for each corner, which `char/constraints.tcl` drives through a pipe so that each transient is chosen from the ones before it. The margin of a run is zero where the cell's verdict changes (the tests are on the cell pages) and grows with the offset. Where `Y` must stay low, the margin is the log of the bound over the peak of `Y`. Where `Y` must make a full pulse, it is the log of the bound's distance from VDD over the peak's, and for `hold_rising` it is the level of `Y` at the end less 90 % of VDD. On those log scales the peak moves nearly in proportion to the offset near the edge. The end level of `hold_rising` is a step, since the keeper latches `dyn` one way or the other. Each value starts from a prediction out of the values found before it: the plane through its three neighbours in the same table, the extended line at an edge of the table, or the same table of the data pin searched before. The first pin's tables borrow the steps of another constraint until they have a line of their own. A 16 ps bracket around the prediction (64 steps of the 0.25 ps resolution) is widened only while it holds no sign change, and closed to 0.25 ps by regula falsi with Illinois weights, taking a step on the parabola through the last three points where that falls inside the bracket. The step margin of `hold_rising` is bisected. A margin that is flat across a sign change, falls where it should grow, or has no sign change in the table's range stops the characterisation with an error. In the run above, `dom_and2_x1` took 6.16 transients per value at tt and 6.33 at ss (5.70 and 5.94 on its second pin), against 17.3 for the bisection, and its Liberty lay within 0.42 ps (0.34 %) of the bisection's.
 
-Each run places its racing edges as early as its offset allows and ends 2 ns after the later one. A data run of a domino cell gives only the 0.5 ns base settle after the two edges that leave `Y` low (`CLK` rising with the input low, and the input falling during precharge), so its longest run at 300 fF fell from 91 ns to 55 ns. The `data-settle-short` test holds the shortened `A` table of `dom_and2_x1` at that load to the full runs within 0.1 ps and 0.1 %.
+Each run places its racing edges as early as its offset allows and ends 2 ns after the later one. A data run of a domino cell gives only 1 ns of settle after the two edges that leave `Y` low (`CLK` rising with the input low, and the input falling during precharge), so its longest run at 300 fF fell from 91.3 ns to 56.3 ns. The `data-settle-short` test holds the shortened `A` table of `dom_and2_x1` at that load to the full runs within 0.1 ps and 0.1 %.
 
 Input capacitance is written as the kit writes it. Each edge's capacitance is the charge into the pin while its own edge moves, over the swing, averaged over every run of the grid, with the least and greatest as `rise_capacitance_range` and `fall_capacitance_range`, and the pin's `capacitance` is the mean of the two edges. Charge that the output's later swing draws through the gate overlap falls outside the edge at fast slews and heavy loads. The earlier figure (the worse edge, over a whole window at the two shortest slews and the lightest load) gave `sg13g2_inv_1` 3.10 fF at tt and 2.98 fF at ss, 8 % and 10 % above the kit's 2.87 fF and 2.70 fF. Measured the kit's way it gives 2.92 fF and 2.75 fF, 1.7 % and 1.6 % above, so the method accounts for most of the gap and the netlist for the rest. `tests/char.test` holds it to the kit within 3 %. The least ends of our ranges lie 6 % to 13 % below the kit's, which the kit's files do not explain, and that test is a listed miss.
 
@@ -94,9 +95,9 @@ The domino cells are characterised as clocked cells, and their Liberty model is 
 
 ## Routed block
 
-`block/tree.v` is a two-level tree of `dom_and2_x1`, 16 gates fed from the block's inputs and 8 on their outputs, with a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
+`block/tree.v` is a two-level AND-OR tree, y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], with 16 `dom_and2_x1` fed from the block's inputs and 8 `dom_or2_x1` on their outputs, a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
 
-`block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a `dom_and2_x1` constraint arc, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
+`block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a constraint arc of a domino gate, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
 
 ## Tools
 
