@@ -22,7 +22,7 @@ KIT_DRIVER := sg13g2_inv_1
 # KLayout's Python, for the block's GDS
 PYTHON_EXE ?= python3
 
-.PHONY: all setup views lib verilog block block-timing upset update signoff check-template check-devices test clean
+.PHONY: all setup views lib corners verilog block block-timing upset update signoff check-template check-devices test clean
 
 all: views lib verilog block
 
@@ -41,6 +41,13 @@ lib: views
 	@mkdir -p build/extracted build/lib
 	signoff extract signoff/isdor.toml $(DEVICE_CELLS) $(KIT_DRIVER)
 	tclsh char/char.tcl build/lib $(CELLS)
+
+# Liberty at the extra corners of char/corners.toml (ff, sf, fs), written into lib/corners/ and
+# committed; not run in CI, and outside the rebuilt comparison
+corners: views
+	@mkdir -p build/extracted lib/corners
+	signoff extract signoff/isdor.toml $(DEVICE_CELLS) $(KIT_DRIVER)
+	CORNERS=char/corners.toml tclsh char/char.tcl lib/corners $(CELLS)
 
 # The Verilog model reads the committed typical Liberty, so that a rebuilt Liberty within the
 # rebuilt tolerance leaves it unchanged. No rule here makes that file, so make stops when it is missing.

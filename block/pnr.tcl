@@ -99,7 +99,7 @@ set_wire_rc -clock -layer Metal3
 set_dont_touch [get_cells *]
 global_placement -density $placement_density -timing_driven
 detailed_placement
-filler_placement $end_cell
+filler_placement [list fill2 $end_cell]
 check_placement -verbose
 
 # routing

@@ -95,7 +95,8 @@ if {$setup_faults ne ""} {
 
 # ---------------------------------------------------------------- domino levels
 
-# Level 1 takes both data inputs from block inputs, level 2 from level-1 outputs.
+# Level 1 takes its data inputs from block inputs, level 2 from level-1 outputs, and either may
+# take one from a tie cell.
 proc driver_of {pin} {
     set net [get_nets -of_objects $pin]
     foreach port [get_ports -quiet -of_objects $net] {
@@ -128,7 +129,7 @@ foreach gate $gates {
     foreach pin {A B} {
         lappend sources [lindex [driver_of [get_pins $gate/$pin]] 0]
     }
-    if {$sources eq {port port}} {
+    if {"port" in $sources && [lsearch -all -inline -not -regexp $sources {^(port|tiehi|tielo)$}] eq ""} {
         dict set level $gate 1
     }
 }
@@ -139,8 +140,8 @@ foreach gate $gates {
     set sources {}
     foreach pin {A B} {
         lassign [driver_of [get_pins $gate/$pin]] type driver
-        lappend sources [expr {$type in $::domino && [dict exists $level $driver]
-            && [dict get $level $driver] == 1}]
+        lappend sources [expr {$type in {tiehi tielo} || ($type in $::domino && [dict exists $level $driver]
+            && [dict get $level $driver] == 1)}]
     }
     if {$sources ne {1 1}} {
         fail "$gate of [shown $netlist] is neither a level-1 nor a level-2 gate"

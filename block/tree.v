@@ -1,5 +1,7 @@
 // Two-level domino AND-OR tree: y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], evaluated while clk is
-// high, with dom_and2_x1 on level 1 and dom_or2_x1 on level 2.
+// high, with dom_and2_x1 on level 1 and dom_or2_x1 on level 2. Two inputs are tied off, so that
+// the tie cells are used: y6 = a26 & a27, with a level-2 input held low, and y7 = a28 & a29 | a31,
+// with a level-1 input held high. a24, a25 and a30 are gone.
 // y0_n is y0 inverted, behind y0's output buffer, so no inverter sits between two domino gates.
 
 module tree (
@@ -28,13 +30,10 @@ module tree (
     a21,
     a22,
     a23,
-    a24,
-    a25,
     a26,
     a27,
     a28,
     a29,
-    a30,
     a31,
     y0,
     y1,
@@ -47,19 +46,24 @@ module tree (
     y0_n
 );
     input clk;
-    input a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, a16, a17, a18, a19, a20, a21, a22, a23, a24, a25, a26, a27, a28, a29, a30, a31;
+    input a0, a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11, a12, a13, a14, a15, a16, a17, a18, a19, a20, a21, a22, a23, a26, a27, a28, a29, a31;
     output y0, y1, y2, y3, y4, y5, y6, y7, y0_n;
 
     wire clk_root;
     wire clk_0, clk_1, clk_2;
     wire l1_0, l1_1, l1_2, l1_3, l1_4, l1_5, l1_6, l1_7, l1_8, l1_9, l1_10, l1_11, l1_12, l1_13, l1_14, l1_15;
     wire l2_0, l2_1, l2_2, l2_3, l2_4, l2_5, l2_6, l2_7;
+    wire one, zero;
 
     // clock tree: a root buffer and three leaves of eight domino gates each
     buf_x2 clk_buf_root (.A(clk), .X(clk_root));
     buf_x2 clk_buf_0 (.A(clk_root), .X(clk_0));
     buf_x2 clk_buf_1 (.A(clk_root), .X(clk_1));
     buf_x2 clk_buf_2 (.A(clk_root), .X(clk_2));
+
+    // constants
+    tiehi tie_one (.Y(one));
+    tielo tie_zero (.Y(zero));
 
     // first level
     dom_and2_x1 l1_and_0 (.CLK(clk_0), .A(a1), .B(a0), .Y(l1_0));
@@ -74,10 +78,9 @@ module tree (
     dom_and2_x1 l1_and_9 (.CLK(clk_1), .A(a19), .B(a18), .Y(l1_9));
     dom_and2_x1 l1_and_10 (.CLK(clk_1), .A(a21), .B(a20), .Y(l1_10));
     dom_and2_x1 l1_and_11 (.CLK(clk_1), .A(a23), .B(a22), .Y(l1_11));
-    dom_and2_x1 l1_and_12 (.CLK(clk_1), .A(a25), .B(a24), .Y(l1_12));
     dom_and2_x1 l1_and_13 (.CLK(clk_1), .A(a27), .B(a26), .Y(l1_13));
     dom_and2_x1 l1_and_14 (.CLK(clk_1), .A(a29), .B(a28), .Y(l1_14));
-    dom_and2_x1 l1_and_15 (.CLK(clk_1), .A(a31), .B(a30), .Y(l1_15));
+    dom_and2_x1 l1_and_15 (.CLK(clk_1), .A(a31), .B(one), .Y(l1_15));
 
     // second level
     dom_or2_x1 l2_or_0 (.CLK(clk_2), .A(l1_1), .B(l1_0), .Y(l2_0));
@@ -86,7 +89,7 @@ module tree (
     dom_or2_x1 l2_or_3 (.CLK(clk_2), .A(l1_7), .B(l1_6), .Y(l2_3));
     dom_or2_x1 l2_or_4 (.CLK(clk_2), .A(l1_9), .B(l1_8), .Y(l2_4));
     dom_or2_x1 l2_or_5 (.CLK(clk_2), .A(l1_11), .B(l1_10), .Y(l2_5));
-    dom_or2_x1 l2_or_6 (.CLK(clk_2), .A(l1_13), .B(l1_12), .Y(l2_6));
+    dom_or2_x1 l2_or_6 (.CLK(clk_2), .A(l1_13), .B(zero), .Y(l2_6));
     dom_or2_x1 l2_or_7 (.CLK(clk_2), .A(l1_15), .B(l1_14), .Y(l2_7));
 
     // outputs

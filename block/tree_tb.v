@@ -49,13 +49,10 @@ module tree_tb;
         .a21(a[21]),
         .a22(a[22]),
         .a23(a[23]),
-        .a24(a[24]),
-        .a25(a[25]),
         .a26(a[26]),
         .a27(a[27]),
         .a28(a[28]),
         .a29(a[29]),
-        .a30(a[30]),
         .a31(a[31]),
         .y0(y[0]),
         .y1(y[1]),
@@ -68,12 +65,15 @@ module tree_tb;
         .y0_n(y0_n)
     );
 
-    // y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3] while clk is high
+    // y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3] while clk is high, but for the tied inputs:
+    // y6 = a26 & a27 and y7 = a28 & a29 | a31
     function [7:0] evaluated(input [31:0] v);
         integer k;
         begin
-            for (k = 0; k < 8; k = k + 1)
+            for (k = 0; k < 6; k = k + 1)
                 evaluated[k] = v[4 * k] & v[4 * k + 1] | v[4 * k + 2] & v[4 * k + 3];
+            evaluated[6] = v[26] & v[27];
+            evaluated[7] = v[28] & v[29] | v[31];
         end
     endfunction
 

@@ -15,6 +15,9 @@ namespace eval bench {
     # time left after an edge that leaves the output where it is, ns
     variable quiet_settle 1.0
 
+    # how far from its rail a tie cell's output is held to measure its resistance, V
+    variable tie_offset 0.01
+
     # an output that has settled lies within this share of the supply of its rail
     variable settled_share 0.005
 
@@ -47,8 +50,11 @@ proc bench::cells {} {
             enable {A {B 1} B {A 1}} idle {{} {B} {A}} evaluate {{A B}}}
         dom_or2_x1 {kind domino clock CLK data {A B} output Y function "CLK & (A | B)" logic "A | B"
             enable {A {B 0} B {A 0}} idle {{}} evaluate {{A} {B}}}
+        tiehi {kind tie output Y function "1"}
+        tielo {kind tie output Y function "0"}
         tap {kind physical}
         fill1 {kind physical}
+        fill2 {kind physical}
         sg13g2_inv_1 {kind static input A output Y function "!A"}
     }
 }
@@ -65,6 +71,7 @@ proc bench::signal_pins {description} {
     switch -- [dict get $description kind] {
         static { return [list [dict get $description input] [dict get $description output]] }
         domino { return [list [dict get $description clock] {*}[dict get $description data] [dict get $description output]] }
+        tie { return [list [dict get $description output]] }
     }
     return {}
 }
@@ -321,6 +328,54 @@ proc bench::leakage_read {values description} {
     return $found
 }
 
+# ---------------------------------------------------------------- tie cells
+
+# A tie cell has no input: its operating point, which must hold the output at its rail, and
+# the supply's power there. Its output resistance to that rail is measured twice: from a source
+# held 10 mV off the rail through 1 mohm, and as the impedance that a 1 uA current at 1 kHz meets.
+proc bench::tie_deck {name corner netlist ports description} {
+    variable plan [dict create]
+    variable tie_offset
+    set vdd [dict get $corner vdd]
+    set output [string tolower [dict get $description output]]
+    set rail [expr {[dict get $description function] eq "1" ? $vdd : 0.0}]
+    set held [expr {[dict get $description function] eq "1" ? $vdd - $tie_offset : $tie_offset}]
+    set lines [deck_start $name $corner $netlist $ports $description]
+    set at [lsearch -exact $lines .control]
+    set lines [linsert $lines $at "Rprobe $output yprobe 1e12" "Vprobe yprobe 0 dc 0" "Iac 0 $output dc 0 ac 1e-6"]
+    lappend lines "save i(vprobe)" "option gmin=1e-15" "op" "let leak_0 = -$vdd * i(vvdd)" "print leak_0" \
+        "let tie_level = v($output)" "print tie_level" "destroy all" \
+        "alter rprobe = 1e-3" "alter vprobe dc = $held" "op" \
+        "let tie_dc_ohm = ($rail - v($output)) / i(vprobe)" "print tie_dc_ohm" "destroy all" \
+        "alter rprobe = 1e12" "alter vprobe dc = 0" "ac lin 1 1e3 1e3" \
+        "let tie_ac_ohm = mag(v($output)) / 1e-6" "print tie_ac_ohm" "destroy all"
+    return [list [deck_end $lines] $plan]
+}
+
+# The leakage of a tie cell, {"" value_pW}, once its output is found within the settled share
+# of the supply of the rail that its function names, and its output resistance (ohm) both ways
+proc bench::tie_read {values description vdd} {
+    variable settled_share
+    set rail [expr {[dict get $description function] eq "1" ? $vdd : 0.0}]
+    set level [spice::value $values tie_level]
+    if {abs($level - $rail) > $settled_share * $vdd} {
+        error [format "the output is at %.4g V, not at %g V" $level $rail]
+    }
+    set watts [spice::value $values leak_0]
+    if {$watts <= 0} {
+        error "leakage is [format %.4g $watts] W, not positive"
+    }
+    set resistance [dict create]
+    foreach way {dc ac} {
+        set ohm [spice::value $values tie_${way}_ohm]
+        if {$ohm <= 0} {
+            error "the output resistance from the $way run is [format %.4g $ohm] ohm, not positive"
+        }
+        dict set resistance $way $ohm
+    }
+    return [dict create leakage [list "" [expr {$watts * 1e12}]] resistance $resistance]
+}
+
 # ---------------------------------------------------------------- static cells
 
 # One run for each grid point: the input rises and falls again, at the point's slew and load
@@ -389,7 +444,7 @@ proc bench::static_read {values plan description grid vdd} {
                 set out [expr {$output_rising ? "rise" : "fall"}]
                 set window [window_of $plan ${name}_$edge]
                 settled $values ${name}_$edge $output_rising $vdd
-                dict lappend rows cell_$out [delay $values ${name}_${edge}_delay]
+                dict lappend rows cell_$out [delay $values ${name}_${edge}_delay $slew]
                 dict lappend rows ${out}_transition [delay $values ${name}_${edge}_slew]
                 dict lappend rows ${out}_power [energy $values ${name}_$edge $window $vdd $load]
                 set farads [edge_capacitance $values ${name}_$edge [string tolower [dict get $description input]] $window $vdd]
@@ -430,11 +485,14 @@ proc bench::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# A delay or slew in ns from its measure, which must be positive
-proc bench::delay {values name} {
+# A delay or slew in ns from its measure. A slew must be positive. A delay may be negative,
+# where the output crosses half supply before a slow input edge does, but by less than the input
+# slew (ns) that is given for it.
+proc bench::delay {values name {input_slew ""}} {
     set seconds [spice::value $values $name]
-    if {$seconds <= 0} {
-        error "$name is [format %.4g $seconds] s, not positive"
+    set least [expr {$input_slew eq "" ? 0.0 : -$input_slew * 1e-9}]
+    if {$seconds <= $least} {
+        error "$name is [format %.4g $seconds] s, [expr {$input_slew eq "" ? "not positive" : "not above minus the input slew"}]"
     }
     return [expr {$seconds * 1e9}]
 }
@@ -837,7 +895,7 @@ proc bench::domino_read {values plan description grid vdd searched} {
                     set name c${i}_${j}_$e
                     settled $values ${name}_$edge $rising $vdd
                     set window [window_of $plan ${name}_$edge]
-                    lappend runs [list [delay $values ${name}_${edge}_delay] [delay $values ${name}_${edge}_slew]]
+                    lappend runs [list [delay $values ${name}_${edge}_delay $slew] [delay $values ${name}_${edge}_slew]]
                     lappend energies [expr {[energy $values ${name}_$edge $window $vdd $load] - [lindex $idle $i]}]
                     set farads [edge_capacitance $values ${name}_$edge [string tolower $clock] $window $vdd]
                     if {$rising} { lappend clock_rise_caps $farads } else { lappend clock_fall_caps $farads }
@@ -854,7 +912,7 @@ proc bench::domino_read {values plan description grid vdd searched} {
                 settled $values ${name}_3 0 $vdd
                 settled $values ${name}_4 0 $vdd
                 set window [window_of $plan ${name}_2]
-                dict lappend rows $pin,cell_rise [delay $values ${name}_2_delay]
+                dict lappend rows $pin,cell_rise [delay $values ${name}_2_delay $slew]
                 dict lappend rows $pin,rise_transition [delay $values ${name}_2_slew]
                 dict lappend rows $pin,rise_power [energy $values ${name}_2 $window $vdd $load]
                 dict lappend data_caps $pin,rise [edge_capacitance $values ${name}_2 [string tolower $pin] $window $vdd]

@@ -2,7 +2,8 @@
 # Liberty file per corner. The driver waveforms of every corner are measured first, since every
 # other run drives its inputs with them; then each cell at each corner is one ngspice session,
 # and a domino cell's constraint searches one more, and JOBS of them run at once.
-# Run from the project's root: tclsh char/char.tcl OUT_FOLDER CELL...
+# Run from the project's root: tclsh char/char.tcl OUT_FOLDER CELL..., at the corners of the
+# locked specification, or of the file that CORNERS names.
 
 set char_folder [file dirname [file normalize [info script]]]
 foreach part {spec waveform spice drivers bench liberty} {
@@ -20,7 +21,11 @@ namespace eval char {
     variable reference_load 0.0234
 }
 
+# The kit's Liberty of a corner, or "" for a corner that the kit ships none of
 proc char::kit_lib {corner} {
+    if {![dict exists {tt typ ss slow ff fast} [dict get $corner process]]} {
+        return ""
+    }
     set role [dict get {tt typ ss slow ff fast} [dict get $corner process]]
     set volts [string map {. p} [format %.2f [dict get $corner vdd]]]
     set temp [expr {round([dict get $corner temp])}]
@@ -91,8 +96,8 @@ proc char::main {argv} {
     set jobs [jobs]
     set started [clock milliseconds]
 
-    set corners [spec::corners $limits]
-    set grid [spec::grid [kit_lib [spec::corner $corners tt]]]
+    set corners [spec::corners [expr {[info exists ::env(CORNERS)] && $::env(CORNERS) ne "" ? $::env(CORNERS) : $limits}]]
+    set grid [spec::grid [kit_lib {process tt vdd 1.2 temp 25}]]
     set cells {}
     foreach name $names {
         set description [bench::cell $name]
@@ -114,7 +119,7 @@ proc char::main {argv} {
     # domino cell's constraint searches ahead of its grid
     set sessions {}
     set ordered {}
-    foreach kind {domino static} {
+    foreach kind {domino static tie} {
         foreach cell $cells {
             if {[dict get $cell description kind] eq $kind} {
                 lappend ordered $cell
@@ -131,6 +136,7 @@ proc char::main {argv} {
             set arguments [list $name $corner [netlist_path $name] [dict get $cell ports] $description $grid $corner_drivers]
             switch -- [dict get $description kind] {
                 static { lassign [bench::static_deck {*}$arguments] deck plan }
+                tie { lassign [bench::tie_deck {*}[lrange $arguments 0 4]] deck plan }
                 domino {
                     lassign [bench::domino_deck {*}$arguments] deck plan
                     set search [search_folder $folder.constraints {*}$arguments]
@@ -171,10 +177,13 @@ proc char::main {argv} {
         if {[catch {
             switch -- [dict get $description kind] {
                 static { set result [bench::static_read $values $plan $description $grid $vdd] }
+                tie { set result [bench::tie_read $values $description $vdd] }
                 domino { set result [bench::domino_read $values $plan $description $grid $vdd \
                     [dict get $searched [dict get $corner name] $name]] }
             }
-            dict set result leakage [bench::leakage_read $values $description]
+            if {[dict get $description kind] ne "tie"} {
+                dict set result leakage [bench::leakage_read $values $description]
+            }
         } message]} {
             error "$name at [dict get $corner name]: $message (see [file join $folder deck.log])"
         }
@@ -185,6 +194,7 @@ proc char::main {argv} {
     set reference [reference $corners $drivers $jobs $runs $grid]
 
     set report {}
+    set failures {}
     foreach corner $corners {
         set corner_name [dict get $corner name]
         set corner_cells {}
@@ -197,6 +207,12 @@ proc char::main {argv} {
             lappend corner_cells $cell
         }
         set file [spec::lib_name $corner]
+        if {[kit_lib $corner] eq ""} {
+            dict set corner note "The kit ships no Liberty for mos_[dict get $corner process], so this corner is not compared with the kit."
+        }
+        if {[info exists ::env(CORNERS)] && $::env(CORNERS) ne ""} {
+            dict set corner remake "make corners"
+        }
         liberty_writer::write [file join $out $file] [file rootname $file] $corner $grid [dict get $drivers $corner_name] $corner_cells
 
         set seconds 0.0
@@ -210,6 +226,9 @@ proc char::main {argv} {
         lappend report [format "%s: %d transients in %.1f s of ngspice sessions; wrote %s" \
             $corner_name [dict get $transients $corner_name] $seconds [file join $out $file]]
         dict for {name lengths} [dict get $grids $corner_name] {
+            if {![dict size $lengths]} {
+                continue
+            }
             set parts [dict values [dict map {table length} $lengths {
                 format "%s %d of %.1f ns, longest %.1f ns" $table [dict get $length count] [dict get $length mean] [dict get $length longest]
             }]]
@@ -221,16 +240,15 @@ proc char::main {argv} {
                 lappend report [format "%s: %s %s; %.1f s" $corner_name $name [search_report $counts] $search_seconds]
             }
         }
-        foreach edge {rise fall} {
-            set kit [reference_table [kit_lib $corner] $edge]
-            set ours [dict get $figures cell_$edge]
-            lappend report [format "%s: sg13g2_inv_1 cell_%s %.2f ps, kit %.2f ps (%+.2f %%)" \
-                $corner_name $edge [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
+        foreach cell $cells {
+            if {[dict get $cell description kind] eq "tie"} {
+                set name [dict get $cell name]
+                set resistance [dict get $results $corner_name $name resistance]
+                lappend report [format "%s: %s output %.0f ohm to its rail (dc), %.0f ohm (ac)" $corner_name $name \
+                    [dict get $resistance dc] [dict get $resistance ac]]
+            }
         }
-        set kit [dict get [kit_reference::pin_capacitance [kit_lib $corner] sg13g2_inv_1 A] capacitance]
-        set ours [dict get $figures capacitance]
-        lappend report [format "%s: sg13g2_inv_1 A capacitance %.3f fF, kit %.3f fF (%+.2f %%)" \
-            $corner_name [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
+        lappend failures {*}[reference_report $corner $figures report]
     }
     lappend report [format "whole run %.1f s with JOBS=%s" [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
     file mkdir $runs
@@ -238,6 +256,40 @@ proc char::main {argv} {
     puts $stream [join $report \n]
     close $stream
     puts [join $report \n]
+    if {[llength $failures]} {
+        error "the reference sg13g2_inv_1 misses the kit's Liberty: [join $failures {; }]"
+    }
+}
+
+# The reference inverter against the kit's Liberty of its corner, within the tolerance of
+# check/kit_reference.tcl, as report lines and failures; a corner that the kit ships no Liberty
+# of is reported as not compared
+proc char::reference_report {corner figures report_name} {
+    variable reference_slew
+    variable reference_load
+    upvar 1 $report_name report
+    set corner_name [dict get $corner name]
+    set path [kit_lib $corner]
+    if {$path eq ""} {
+        lappend report "$corner_name: sg13g2_inv_1 not compared, since the kit ships no Liberty for mos_[dict get $corner process]"
+        return {}
+    }
+    set pairs [dict create]
+    foreach edge {rise fall} {
+        set kit [reference_table $path $edge]
+        set ours [dict get $figures cell_$edge]
+        lappend report [format "%s: sg13g2_inv_1 cell_%s %.2f ps, kit %.2f ps (%+.2f %%)" \
+            $corner_name $edge [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
+        dict set pairs ref_inv_${edge}_ps [list [expr {1000 * $ours}]]
+        dict set pairs ref_inv_slew_${edge}_ps [list [expr {1000 * $reference_slew}]]
+    }
+    set kit [dict get [kit_reference::pin_capacitance $path sg13g2_inv_1 A] capacitance]
+    set ours [dict get $figures capacitance]
+    lappend report [format "%s: sg13g2_inv_1 A capacitance %.3f fF, kit %.3f fF (%+.2f %%)" \
+        $corner_name [expr {1000 * $ours}] [expr {1000 * $kit}] [expr {100 * ($ours / $kit - 1)}]]
+    set failures [kit_reference::check $pairs $path $reference_load]
+    lappend failures {*}[kit_reference::capacitance_check $ours $kit]
+    return [lmap failure $failures {string cat "$corner_name " $failure}]
 }
 
 # A folder for the constraint searches of a domino cell: its circuit and the plan of every search

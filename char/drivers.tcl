@@ -5,7 +5,7 @@
 # fixed number of rounds.
 
 namespace eval drivers {
-    variable sweep_loads {0.0003 0.001 0.002 0.004 0.008 0.015 0.03 0.06 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0}
+    variable sweep_loads {0.0003 0.001 0.002 0.004 0.008 0.015 0.03 0.06 0.1 0.15 0.2 0.3 0.45 0.6 0.8 1.0 1.3 1.6}
     variable tolerance 0.002
     variable rounds 5
     variable source_ramp 0.05

@@ -246,13 +246,14 @@ test timing-met {the block meets setup and hold at tt and ss under block/block.s
     }
 } -result {{setup tt met} {hold tt met} {setup ss met} {hold ss met}}
 
-# Level 2 sees block inputs only through the rising A to Y arc of level 1.
+# Level 2 sees block inputs only through the rising A to Y arc of level 1. Of the 15 level-1 gates'
+# 30 data pins, one is tied high, and of the 8 level-2 gates' 16, one is tied low.
 test timing-arcs {every constraint arc of the domino gates is timed on level 1 from the inputs and on level 2 from level 1} -body {
     set report [read_report [run_sta [file join $run_folder timing.rpt] {}]]
     lmap row [dict get $report arcs] {
         list [dict get $row arc] [dict get $row level] [dict get $row from] [dict get $row pins]
     }
-} -result {{setup_rising 1 inputs 32} {hold_rising 1 inputs 32} {setup_falling 1 inputs 32} {hold_falling 1 inputs 32} {setup_rising 2 level-1 16} {hold_rising 2 level-1 16} {setup_falling 2 level-1 16} {hold_falling 2 level-1 16} {setup_falling 2 inputs 16} {hold_falling 2 inputs 16}}
+} -result {{setup_rising 1 inputs 29} {hold_rising 1 inputs 29} {setup_falling 1 inputs 29} {hold_falling 1 inputs 29} {setup_rising 2 level-1 15} {hold_rising 2 level-1 15} {setup_falling 2 level-1 15} {hold_falling 2 level-1 15} {setup_falling 2 inputs 15} {hold_falling 2 inputs 15}}
 
 test timing-early-input {an input that rises before its launching falling edge fails hold_falling at tt and ss} -body {
     set report [read_report [run_sta [file join $run_folder early_input.rpt] \

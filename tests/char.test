@@ -210,6 +210,12 @@ test worse-either-order {the worse of two figures is the larger, in either order
     list [bench::worse 1.0 2.0] [bench::worse 2.0 1.0] [bench::worst {3.0 1.0 2.0}] [bench::worst {1.0 2.0 3.0}]
 } -result {2.0 2.0 3.0 3.0}
 
+test delay-negative {a delay may be negative by less than the input slew, and a slew may not} -body {
+    set values [spice::values "d = -1.5e-12\ne = -2.6e-09\ns = -1e-12"]
+    list [format %.4f [bench::delay $values d 2.5074]] [catch {bench::delay $values e 2.5074} message] $message \
+        [catch {bench::delay $values s} message] $message
+} -result {-0.0015 1 {e is -2.6e-09 s, not above minus the input slew} 1 {s is -1e-12 s, not positive}}
+
 test slowest-either-order {the slowest of two evaluating states gives its delay and slew, in either order} -body {
     list [bench::slowest {{0.2 0.05} {0.3 0.04}}] [bench::slowest {{0.3 0.04} {0.2 0.05}}] [bench::slowest {{0.1 0.01}}]
 } -result {{0.3 0.04} {0.3 0.04} {0.1 0.01}}
@@ -217,6 +223,65 @@ test slowest-either-order {the slowest of two evaluating states gives its delay 
 test slowest-none {no run to take the slowest of is an error} -body {
     bench::slowest {}
 } -returnCodes error -result {no run to take the slowest of}
+
+# ---------------------------------------------------------------- tie cells
+
+proc tie_values {pairs} {
+    spice::values [join [lmap {name value} $pairs {format "%s = %s" $name $value}] \n]
+}
+
+test tie-read {a tie cell at its rail gives its leakage and both resistances} -body {
+    set found [bench::tie_read [tie_values {tie_level 1.19999 leak_0 2e-11 tie_dc_ohm 2500 tie_ac_ohm 2510}] \
+        [bench::cell tiehi] 1.2]
+    list [dict get $found leakage] [dict get $found resistance]
+} -result {{{} 20.0} {dc 2500.0 ac 2510.0}}
+
+test tie-read-off-rail {a tie cell whose output lies just past the settled share of its rail is an error} -body {
+    bench::tie_read [tie_values {tie_level 0.0061 leak_0 2e-11 tie_dc_ohm 2500 tie_ac_ohm 2510}] [bench::cell tielo] 1.2
+} -returnCodes error -result {the output is at 0.0061 V, not at 0 V}
+
+test tie-read-on-rail-edge {a tie cell just inside the settled share of its rail is taken} -body {
+    dict get [bench::tie_read [tie_values {tie_level 0.0059 leak_0 2e-11 tie_dc_ohm 2500 tie_ac_ohm 2510}] [bench::cell tielo] 1.2] resistance
+} -result {dc 2500.0 ac 2510.0}
+
+test tie-read-resistance-missing {a tie run that printed no ac resistance is an error} -body {
+    bench::tie_read [tie_values {tie_level 1.2 leak_0 2e-11 tie_dc_ohm 2500}] [bench::cell tiehi] 1.2
+} -returnCodes error -result {ngspice gave no value for tie_ac_ohm}
+
+test tie-read-resistance-negative {a resistance that is not positive is an error} -body {
+    bench::tie_read [tie_values {tie_level 1.2 leak_0 2e-11 tie_dc_ohm -2500 tie_ac_ohm 2510}] [bench::cell tiehi] 1.2
+} -returnCodes error -result {the output resistance from the dc run is -2500 ohm, not positive}
+
+# One simulation holds the output 10 mV off its rail, the other drives 1 uA at 1 kHz into it
+test tie-resistance-two-ways {the output resistance of each tie cell at tt and ss agrees within 2 % between the dc and the ac run} -body {
+    extracted tiehi tielo
+    set misses {}
+    foreach corner $corners {
+        foreach cell {tiehi tielo} {
+            set netlist [char::netlist_path $cell]
+            set description [bench::cell $cell]
+            lassign [bench::tie_deck $cell $corner $netlist [spec::netlist $netlist $cell] $description] deck
+            set folder [spice::session [file join $run_folder tie_${cell}_[dict get $corner name]] $deck]
+            set found [bench::tie_read [spice::values [lindex [spice::run_all [list $folder] 1] 0]] $description [dict get $corner vdd]]
+            set dc [dict get $found resistance dc]
+            set ac [dict get $found resistance ac]
+            if {abs($dc / $ac - 1) > 0.02} {
+                lappend misses [format "%s at %s: %.0f ohm dc, %.0f ohm ac" $cell [dict get $corner name] $dc $ac]
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test kit-lib-corners {the kit's Liberty of ff is its fast file, and sf has none} -body {
+    list [file tail [char::kit_lib {process ff vdd 1.32 temp -40}]] [char::kit_lib {process sf vdd 1.2 temp 25}]
+} -result {sg13g2_stdcell_fast_1p32V_m40C.lib {}}
+
+test reference-not-compared {a corner that the kit ships no Liberty of is reported as not compared, with no failure} -body {
+    set report {}
+    set failures [char::reference_report {name sf process sf vdd 1.2 temp 25} {} report]
+    list $failures $report
+} -result {{} {{sf: sg13g2_inv_1 not compared, since the kit ships no Liberty for mos_sf}}}
 
 test capacitance-mean {a pin's capacitance is the mean of its rise and fall capacitance, each the mean of its runs} -body {
     set found [bench::capacitance {2e-15 3e-15} {1e-15 2e-15}]

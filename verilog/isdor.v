@@ -76,6 +76,11 @@ endmodule
 `endcelldefine
 
 `celldefine
+module fill2;
+endmodule
+`endcelldefine
+
+`celldefine
 module inv_x1 (A, Y);
     input A;
     output Y;
@@ -91,5 +96,21 @@ endmodule
 
 `celldefine
 module tap;
+endmodule
+`endcelldefine
+
+`celldefine
+module tiehi (Y);
+    output Y;
+
+    assign Y = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module tielo (Y);
+    output Y;
+
+    assign Y = 1'b0;
 endmodule
 `endcelldefine

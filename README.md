@@ -31,8 +31,11 @@ The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its
 | `fill1` | rails and wells | 1 | 1.613 | `sg13g2_fill_1` | 1.814 |
 | `dom_and2_x1` | Y = CLK & A & B, footed domino | 8 | 12.902 | `sg13g2_and2_1` | 9.072 |
 | `dom_or2_x1` | Y = CLK & (A \| B), footed domino | 8 | 12.902 | `sg13g2_or2_1` | 9.072 |
+| `tiehi` | Y = 1 through a PMOS, its gate held low by an NMOS diode | 3 | 4.838 | `sg13g2_tiehi` | 7.258 |
+| `tielo` | Y = 0 through an NMOS, its gate held high by a PMOS diode | 3 | 4.838 | `sg13g2_tielo` | 7.258 |
+| `fill2` | rails and wells | 2 | 3.226 | `sg13g2_fill_2` | 3.629 |
 
-Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The other domino cells, the tie cells and `fill2` are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures.
+Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The other domino cells are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures.
 
 Every row begins and ends with `fill1`. The sign-off configuration names it as the library's end cap (`endcap = "fill1"`), and with that key the abutment check of `signoff run` closes the rows it assembles with `fill1` (its 12 rows grow from 19.2 to 23.52 um), as the rows of a block are closed. Without it, a row that begins with a logic cell breaks NW.c and pSD.b at its end, because diffusion may sit 0.105 um from a cell's side and the NWell stops at the side.
 
@@ -91,11 +94,23 @@ Input capacitance is written as the kit writes it. Each edge's capacitance is th
 
 The input edges are not straight ramps. For each corner the characteriser first loads an extracted `sg13g2_inv_1` so that its 20 % to 80 % slew equals each grid slew, records its output edges, and writes them into the Liberty file as the `normalized_driver_waveform` tables `kit_inverter_rise` and `kit_inverter_fall`, which every input pin names. A measured edge first moves the wrong way by about 1 % (Miller kick-back), so each row holds the time of the last crossing of each share of the swing, which never decreases. The sign-off command drives the row nearest each slew, and the characteriser drives its own sources from the same rows. The same machinery runs `sg13g2_inv_1` over the grid, and `tests/char.test` holds its delays at the kit's point of 96.6 ps and 23.4 fF to the kit's typical and slow Liberty within 3 %.
 
-The domino cells are characterised as clocked cells, and their Liberty model is described on their cell pages. `tap` and `fill1` have only their area and supply pins.
+The domino cells are characterised as clocked cells, and their Liberty model is described on their cell pages. `tiehi` and `tielo` have an output of constant function, `"1"` and `"0"`, and their leakage. The characteriser also gives the resistance of a tie output to its rail twice, from a source held 10 mV off the rail and as the impedance that 1 uA at 1 kHz meets, and `tests/char.test` holds the two within 2 % at tt and ss. In the run of the change that added them, `tiehi` gave 1820 ohm at tt and 2537 ohm at ss, and `tielo` 1009 and 1512 ohm. `tap`, `fill1` and `fill2` have only their area and supply pins.
+
+`make corners` characterises every cell at three more corners of the kit's `cornerMOSlv.lib`, listed in `char/corners.toml`, and writes one Liberty file for each into `lib/corners/`. It is not run in CI. `signoff run` reads the two CI corners only, and the three files stay outside the `[[rebuilt]]` comparison, since CI does not build them. They are committed, with the characteriser named in their header. At ff the reference `sg13g2_inv_1` is held to the kit's `sg13g2_stdcell_fast_1p32V_m40C.lib` within 3 %, as it is at tt and ss, and the run fails otherwise. The kit ships no Liberty for sf and fs, so those two corners are not compared with the kit, which their Liberty headers also say.
+
+| Corner | Models | Supply | Temperature | Kit Liberty | Run by |
+|---|---|---|---|---|---|
+| tt | `mos_tt` | 1.20 V | 25 C | `sg13g2_stdcell_typ_1p20V_25C.lib` | CI |
+| ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C.lib` | CI |
+| ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C.lib` | `make corners` |
+| sf | `mos_sf` | 1.20 V | 25 C | none | `make corners` |
+| fs | `mos_fs` | 1.20 V | 25 C | none | `make corners` |
+
+The kit's other Liberty files are for a 1.5 V supply (typical at 1.50 V, slow at 1.35 V, fast at 1.65 V), which the library does not use.
 
 ## Routed block
 
-`block/tree.v` is a two-level AND-OR tree, y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], with 16 `dom_and2_x1` fed from the block's inputs and 8 `dom_or2_x1` on their outputs, a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
+`block/tree.v` is a two-level AND-OR tree, y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], with 16 `dom_and2_x1` fed from the block's inputs and 8 `dom_or2_x1` on their outputs, a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. Two inputs are tied off so that the tie cells are used: `tielo` holds the second input of `y6`'s `dom_or2_x1` low (y6 = a26 & a27), and `tiehi` holds the second input of one level-1 gate high (y7 = a28 & a29 | a31), so the tree has no inputs `a24`, `a25` and `a30`. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill2` and `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
 
 `block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a constraint arc of a domino gate, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
 
