@@ -194,7 +194,6 @@ proc search::trial {name x} {
 # one, the inner points take the plane through their three neighbours and the edges extend the
 # last step of their line. Returns "" where nothing is known.
 proc search::predict {found i j {reference ""}} {
-    variable edge_step
     set neighbours {}
     foreach {di dj} {-1 0 0 -1 -1 -1} {
         set key [list [expr {$i + $di}] [expr {$j + $dj}]]
@@ -214,43 +213,37 @@ proc search::predict {found i j {reference ""}} {
         }
         return [expr {$sum / [llength $neighbours]}]
     }
-    if {[llength $neighbours] == 3} {
-        return [expr {[dict get $found [list [expr {$i - 1}] $j]] + [dict get $found [list $i [expr {$j - 1}]]] \
-            - [dict get $found [list [expr {$i - 1}] [expr {$j - 1}]]]}]
+    return [lindex [own $found $i $j] 0]
+}
+
+# A prediction from the table's own values and how many values it rests on: {value 3} for the
+# plane through three neighbours, {value 2} for an extended line, {value 1} for a copied
+# neighbour and {"" 0} for none
+proc search::own {found i j} {
+    variable edge_step
+    set up [list [expr {$i - 1}] $j]
+    set left [list $i [expr {$j - 1}]]
+    set corner [list [expr {$i - 1}] [expr {$j - 1}]]
+    if {[dict exists $found $up] && [dict exists $found $left] && [dict exists $found $corner]} {
+        return [list [expr {[dict get $found $up] + [dict get $found $left] - [dict get $found $corner]}] 3]
     }
     foreach {di dj} {0 -1 -1 0} {
         set near [list [expr {$i + $di}] [expr {$j + $dj}]]
         set far [list [expr {$i + 2 * $di}] [expr {$j + 2 * $dj}]]
         if {[dict exists $found $near] && [dict exists $found $far]} {
             set last [dict get $found $near]
-            return [expr {$last + $edge_step * ($last - [dict get $found $far])}]
+            return [list [expr {$last + $edge_step * ($last - [dict get $found $far])}] 2]
         }
     }
-    foreach {di dj} {0 -1 -1 0} {
-        set near [list [expr {$i + $di}] [expr {$j + $dj}]]
-        if {[dict exists $found $near]} {
-            return [dict get $found $near]
+    foreach key [list $left $up] {
+        if {[dict exists $found $key]} {
+            return [list [dict get $found $key] 1]
         }
     }
-    return ""
+    return {"" 0}
 }
 
-# How many found values a prediction without reference rests on: 3 for a plane, 2 for a line,
-# 1 for a copied neighbour, 0 for none
+# How many found values a prediction without reference rests on
 proc search::support {found i j} {
-    set neighbours 0
-    foreach {di dj} {-1 0 0 -1 -1 -1} {
-        if {[dict exists $found [list [expr {$i + $di}] [expr {$j + $dj}]]]} {
-            incr neighbours
-        }
-    }
-    if {$neighbours == 3} {
-        return 3
-    }
-    foreach {di dj} {0 -1 -1 0} {
-        if {[dict exists $found [list [expr {$i + $di}] [expr {$j + $dj}]]] && [dict exists $found [list [expr {$i + 2 * $di}] [expr {$j + 2 * $dj}]]]} {
-            return 2
-        }
-    }
-    return [expr {$neighbours > 0}]
+    return [lindex [own $found $i $j] 1]
 }
