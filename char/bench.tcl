@@ -15,6 +15,14 @@ namespace eval bench {
     # time left after an edge that leaves the output where it is, ns
     variable quiet_settle 1.0
 
+    # A grid run's maximum step is a share of the fastest output edge that the run can give, so
+    # that a light load's edge of 10 to 35 ps gets about ten points. The expected transition is
+    # a lower bound of every output edge of the library at the characterised corners, in ps and
+    # ps per pF, and the step never exceeds the transient's usual ceiling.
+    variable edge_base 10.0
+    variable edge_per_pf 1000.0
+    variable edge_share 0.1
+
     # how far from its rail a tie cell's output is held to measure its resistance, V
     variable tie_offset 0.01
 
@@ -175,9 +183,24 @@ proc bench::alter_sources {sources} {
 # The lines that set a run's sources and load and run its transient, a little past its end so
 # that the last window's measures fall inside it
 proc bench::grid_run_lines {run load max_step} {
+    if {$max_step eq ""} {
+        set max_step [grid_step $load]
+    }
     set lines [alter_sources [dict get $run sources]]
     lappend lines [format "alter cload = %.6g" [expr {$load * 1e-12}]] [spice::tran [expr {([dict get $run end] + 0.05) * 1e-9}] $max_step]
     return $lines
+}
+
+# The maximum step of a grid run at a load (pF), in s
+proc bench::grid_step {load} {
+    variable edge_base
+    variable edge_per_pf
+    variable edge_share
+    if {![string is double -strict $load] || $load <= 0} {
+        error "a grid load must be a positive number of pF, not \"$load\""
+    }
+    set expected [expr {($edge_base + $edge_per_pf * $load) * 1e-12}]
+    return [expr {min($spice::max_step, $edge_share * $expected)}]
 }
 
 proc bench::ns {time} {
@@ -643,7 +666,9 @@ proc bench::idle_run {name vdd description slew load drivers} {
     }
     set run [run_plan $drivers $vdd [levels $description 0 0] $events [settle $load]]
     remember_run idle $run
-    set lines [grid_run_lines $run $load ""]
+
+    # the output stays low, so no edge asks for a finer step than the transient's usual one
+    set lines [grid_run_lines $run $load $spice::max_step]
     set edge 0
     foreach event $events window [dict get $run windows] {
         if {[lindex $event 0] eq $clock} {

@@ -19,6 +19,9 @@ namespace eval char {
     # the kit's Liberty point of the reference inverter, ns and pF
     variable reference_slew 0.0966
     variable reference_load 0.0234
+
+    # a table's delay or transition against a run at a 1 ps step, at most this far apart, ns
+    variable step_limit 0.0005
 }
 
 # The kit's Liberty of a corner, or "" for a corner that the kit ships none of
@@ -290,6 +293,23 @@ proc char::reference_report {corner figures report_name} {
     set failures [kit_reference::check $pairs $path $reference_load]
     lappend failures {*}[kit_reference::capacitance_check $ours $kit]
     return [lmap failure $failures {string cat "$corner_name " $failure}]
+}
+
+# A table entry against the same figure from a run at a 1 ps step, both in ns: a message where
+# they lie more than the step limit apart, else ""
+proc char::step_check {what table fine} {
+    variable step_limit
+    foreach value [list $table $fine] {
+        if {![string is double -strict $value]} {
+            error "$what: \"$value\" is not a number"
+        }
+    }
+    set gap [expr {$table - $fine}]
+    if {abs($gap) <= $step_limit} {
+        return ""
+    }
+    return [format "%s: %.3f ps in the table, %.3f ps at a 1 ps step (%+.3f ps)" \
+        $what [expr {1000 * $table}] [expr {1000 * $fine}] [expr {1000 * $gap}]]
 }
 
 # A folder for the constraint searches of a domino cell: its circuit and the plan of every search

@@ -392,27 +392,100 @@ test kit-pin-capacitance-missing {a pin without rise_capacitance is an error} -b
     kit_reference::pin_capacitance [case char_pin_no_rise.lib] sg13g2_inv_1 A
 } -returnCodes error -match glob -result {Liberty *char_pin_no_rise.lib, sg13g2_inv_1 pin A has no rise_capacitance}
 
-# dom_and2_x1's A to Y arc at tt, 96.6 ps and 23.4 fF, in one session at both steps
-test step-one-ps {the A to Y arc at a 1 ps maximum step lies within 0.5 ps of the 20 ps run} -body {
-    extracted dom_and2_x1
-    set corner [spec::corner $corners tt]
-    set description [bench::cell dom_and2_x1]
-    set netlist [char::netlist_path dom_and2_x1]
-    set drivers [committed_drivers $corner]
-    set bench::plan [dict create]
-    set lines [bench::deck_start dom_and2_x1 $corner $netlist [spec::netlist $netlist dom_and2_x1] $description]
-    foreach name {coarse fine} step {20e-12 1e-12} {
-        lappend lines {*}[bench::data_run $name [dict get $corner vdd] $description A 0.0966 0.0234 $drivers $step]
+# The first entry of a table of an arc in a Liberty file, at the shortest slew and lightest load
+proc first_entry {path cell pin related type table} {
+    set text [kit_reference::read_liberty $path]
+    set body [kit_reference::one_group $text cell $cell "Liberty $path"]
+    set body [kit_reference::one_group $body pin $pin "Liberty $path cell $cell"]
+    foreach timing [kit_reference::groups $body timing "" "Liberty $path pin $pin"] {
+        set related_pattern [format {related_pin\s*:\s*"%s"} $related]
+        set type_pattern [format {timing_type\s*:\s*%s\s*;} $type]
+        set table_pattern [format {\m%s\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(\s*"([^,"]*)} $table]
+        if {[regexp $related_pattern $timing] && [regexp $type_pattern $timing] && [regexp $table_pattern $timing -> first]} {
+            return [expr {double([string trim $first])}]
+        }
     }
-    set folder [spice::session [file join $run_folder step] [bench::deck_end $lines]]
-    set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
-    set coarse [bench::delay $values coarse_2_delay]
-    set fine [bench::delay $values fine_2_delay]
-    if {abs($coarse - $fine) > 0.0005} {
-        error [format "A to Y is %.3f ps at 20 ps and %.3f ps at 1 ps" [expr {1000 * $coarse}] [expr {1000 * $fine}]]
-    }
-    list
-} -result {}
+    error "Liberty $path: $cell has no $table from $related to $pin ($type)"
+}
+
+test step-check-inside {a table 0.49 ps above or below the 1 ps run passes} -body {
+    list [char::step_check A 0.10049 0.1] [char::step_check A 0.09951 0.1]
+} -result {{} {}}
+
+test step-check-above {a table 0.51 ps above the 1 ps run fails} -body {
+    char::step_check "A to Y rise" 0.10051 0.1
+} -result {A to Y rise: 100.510 ps in the table, 100.000 ps at a 1 ps step (+0.510 ps)}
+
+test step-check-below {a table 0.51 ps below the 1 ps run fails} -body {
+    char::step_check "A to Y rise" 0.09949 0.1
+} -result {A to Y rise: 99.490 ps in the table, 100.000 ps at a 1 ps step (-0.510 ps)}
+
+test step-check-garbled {a figure that is not a number is an error} -body {
+    char::step_check "A to Y rise" 0.1 {}
+} -returnCodes error -result {A to Y rise: "" is not a number}
+
+test grid-step-light {the lightest load's runs step at a tenth of 11 ps} -body {
+    format %.3g [bench::grid_step 0.001]
+} -result 1.1e-12
+
+test grid-step-ceiling {the step reaches its 20 ps ceiling at 190 fF and stays there} -body {
+    lmap load {0.189 0.19 0.3} {format %.4g [bench::grid_step $load]}
+} -result {1.99e-11 2e-11 2e-11}
+
+test grid-step-bad-load {a load that is not a positive number is an error} -body {
+    bench::grid_step -0.001
+} -returnCodes error -result {a grid load must be a positive number of pF, not "-0.001"}
+
+# inv_x1 and dom_and2_x1 at the shortest slew and the lightest load, where the output edges are
+# fastest, run at a 1 ps maximum step against the committed Liberty's first entries
+foreach corner_name {tt ss} {
+    test step-one-ps-$corner_name "the committed $corner_name tables at 18.6 ps and 1 fF lie within 0.5 ps of runs at a 1 ps step" -body {
+        extracted inv_x1 dom_and2_x1
+        set corner [spec::corner $corners $corner_name]
+        set vdd [dict get $corner vdd]
+        set lib [file join $root lib [spec::lib_name $corner]]
+        set drivers [committed_drivers $corner]
+        set slew [lindex [dict get [spec::grid $typical_lib] slews] 0]
+        set load [lindex [dict get [spec::grid $typical_lib] loads] 0]
+        set checks {}
+
+        set description [bench::cell inv_x1]
+        set netlist [char::netlist_path inv_x1]
+        set bench::plan [dict create]
+        set lines [bench::deck_start inv_x1 $corner $netlist [spec::netlist $netlist inv_x1] $description]
+        lappend lines {*}[bench::static_run g $vdd A Y 0 $slew $load $drivers 1e-12]
+        set folder [spice::session [file join $run_folder step_inv_$corner_name] [bench::deck_end $lines]]
+        set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
+        foreach edge {1 2} out {fall rise} {
+            lappend checks "inv_x1 A to Y $out" [first_entry $lib inv_x1 Y A combinational cell_$out] [bench::delay $values g_${edge}_delay]
+            lappend checks "inv_x1 Y ${out}_transition" [first_entry $lib inv_x1 Y A combinational ${out}_transition] [bench::delay $values g_${edge}_slew]
+        }
+
+        set description [bench::cell dom_and2_x1]
+        set netlist [char::netlist_path dom_and2_x1]
+        set bench::plan [dict create]
+        set lines [bench::deck_start dom_and2_x1 $corner $netlist [spec::netlist $netlist dom_and2_x1] $description]
+        lappend lines {*}[bench::data_run a $vdd $description A $slew $load $drivers 1e-12]
+        lappend lines {*}[bench::clock_run c $vdd $description [lindex [dict get $description evaluate] 0] $slew $load $drivers 1e-12]
+        set folder [spice::session [file join $run_folder step_dom_$corner_name] [bench::deck_end $lines]]
+        set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
+        lappend checks "dom_and2_x1 A to Y rise" [first_entry $lib dom_and2_x1 Y A combinational cell_rise] [bench::delay $values a_2_delay]
+        lappend checks "dom_and2_x1 A to Y rise_transition" [first_entry $lib dom_and2_x1 Y A combinational rise_transition] [bench::delay $values a_2_slew]
+        lappend checks "dom_and2_x1 CLK to Y rise" [first_entry $lib dom_and2_x1 Y CLK rising_edge cell_rise] [bench::delay $values c_1_delay]
+        lappend checks "dom_and2_x1 CLK to Y rise_transition" [first_entry $lib dom_and2_x1 Y CLK rising_edge rise_transition] [bench::delay $values c_1_slew]
+        lappend checks "dom_and2_x1 CLK to Y fall" [first_entry $lib dom_and2_x1 Y CLK falling_edge cell_fall] [bench::delay $values c_2_delay]
+        lappend checks "dom_and2_x1 CLK to Y fall_transition" [first_entry $lib dom_and2_x1 Y CLK falling_edge fall_transition] [bench::delay $values c_2_slew]
+
+        set misses {}
+        foreach {what table fine} $checks {
+            set miss [char::step_check $what $table $fine]
+            if {$miss ne ""} {
+                lappend misses $miss
+            }
+        }
+        join $misses "; "
+    } -result {}
+}
 
 # dom_and2_x1's A to Y table at tt at the heaviest load, where the runs are longest, with the
 # quiet settle after the two edges that leave Y low and with the full settle of the load there

@@ -29,7 +29,7 @@ The cell is 8 sites wide (3.84 by 3.36 um, 12.902 um2), 1.42 times the 9.072 um2
 
 ## Sizing
 
-The cell was sized by the rule of `dom_and2_x1` (see its page) on its own extracted netlist, with `tclsh upset/sizing.tcl dom_or2_x1 CORNER FOLDER`, which holds `B` low in the FO4 stage. Critical charges are in fC, tt / ss, against the target of 52.3 and 33.5 fC, and the delay ratio is against `sg13g2_or2_1` (limit 0.95).
+The cell was sized by the rule of `dom_and2_x1` (see its page) on its own extracted netlist at commit ae82dc9, with `tclsh upset/sizing.tcl dom_or2_x1 CORNER FOLDER`, which holds `B` low in the FO4 stage. Critical charges are in fC, tt / ss, against the target of 52.3 and 33.5 fC, and the delay ratio is against `sg13g2_or2_1` (limit 0.95).
 
 | Output NMOS | Precharge | `Y` precharge | `Y` evaluate hold | `Y` evaluate on | `dyn` precharge | `dyn` evaluate on | Delay ratio |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The cell was sized by the rule of `dom_and2_x1` (see its page) on its own extrac
 | 0.68 | 1.10 | 55.9 / 33.5 | 61.3 / 36.5 | 49.3 / 31.6 | 56.5 / 37.3 | 57.6 / 36.2 | 0.697 / 0.705 |
 | 0.74 | 1.10 | 60.6 / 36.2 | 66.8 / 39.4 | 49.3 / 31.7 | 56.7 / 37.4 | 57.4 / 35.9 | 0.703 / 0.711 |
 
-The output NMOS of `dom_and2_x1`, 0.68 um, also sets `Y` in precharge here, at the target at ss. `dyn` in precharge needs a precharge device of about 1.00 um at tt, between the rows of 0.90 and 1.02 um, so the skeleton's 1.02 um is kept. With only two devices in series, `dyn` in evaluate on reaches the target, unlike in `dom_and2_x1`. `Y` in evaluate on is held high by the output PMOS, which fills the PMOS band, and stays short as in `dom_and2_x1`. The cell has delay to spare (0.70 against 0.95), so a second finger of the output PMOS would pay for itself here, but it needs a wider cell and is not drawn.
+The output NMOS of `dom_and2_x1`, 0.68 um, also sets `Y` in precharge here, at the target at ss. `dyn` in precharge needs a precharge device of about 1.00 um at tt, between the rows of 0.90 and 1.02 um, so the skeleton's 1.02 um is kept. With only two devices in series, `dyn` in evaluate on reaches the target, unlike in `dom_and2_x1`. `Y` in evaluate on is held high by the output PMOS, which fills the PMOS band, and stays short as in `dom_and2_x1`. The cell has delay to spare against the limit of 0.95, so a second finger of the output PMOS would pay for itself here, but it needs a wider cell and is not drawn.
 
 ## Layout
 
@@ -49,39 +49,50 @@ The stack is one strip in the NMOS band, `VSS`, foot, `n1`, `A`, `dyn`, `B`, `n1
 
 ## Measured
 
-From `signoff run signoff/isdor.toml` on the extracted netlists, in the change that added the cell.
+The figures below come from the `kit` bench of `signoff run signoff/isdor.toml` on the extracted netlists, as `make test` runs it on the commit that holds this page, and `tests/pages.test` holds each to that run's log.
 
-| Figure | tt | ss |
-|---|---|---|
-| Evaluate delay, FO4 (`A` rising to `Y` rising, `B` low) | 74.4 ps | 119.7 ps |
-| `sg13g2_or2_1`, worse edge, FO4 | 106.8 ps | 169.9 ps |
-| `kit.dom_or2_x1_delay_ratio` (limit 0.95, aim 0.78) | 0.696 | 0.704 |
-| Energy per output rise and fall | 37.5 fJ | 29.7 fJ |
-| `sg13g2_or2_1`, energy per output rise and fall | 27.6 fJ | 21.9 fJ |
+| Figure | tt | ss | Source |
+|---|---|---|---|
+| Evaluate delay, FO4 (`A` rising to `Y` rising, `B` low) | 74.4 ps | 119.7 ps | `kit.dom_or2_x1_delay_ps` |
+| `sg13g2_or2_1`, worse edge, FO4 | 106.8 ps | 169.9 ps | `kit.sg13g2_or2_1_delay_ps` |
+| Delay ratio (limit 0.95, aim 0.78) | 0.696 | 0.704 | `kit.dom_or2_x1_delay_ratio` |
+| Energy per output rise and fall | 37.5 fJ | 29.7 fJ | `kit.dom_or2_x1_energy_fj` |
+| `sg13g2_or2_1`, energy per output rise and fall | 27.6 fJ | 21.9 fJ | `kit.sg13g2_or2_1_energy_fj` |
 
-The evaluate delay meets both the limit and the aim, because the kit's OR pulls its internal node up through two PMOS in series. The energy is 36 % above the kit cell's, for the same reason as in `dom_and2_x1`: every evaluation discharges `dyn` and every precharge charges it again.
+The evaluate delay meets both the limit and the aim, because the kit's OR pulls its internal node up through two PMOS in series. The energy is well above the kit cell's, for the same reason as in `dom_and2_x1`: every evaluation discharges `dyn` and every precharge charges it again.
 
 ## Upset study
 
-From the `upset` bench of the same run. The study strikes `kg` with `A` at the noise voltage and `B` low, since `B` is a parallel branch. Critical charges in fC.
+From the `upset` bench of the same run. The study strikes `kg` with `A` at the noise voltage and `B` low, since `B` is a parallel branch.
 
-| Node | State | tt, drawn | tt, doubled | ss, drawn | ss, doubled |
+| Node (fC) | State | tt, drawn | tt, doubled | ss, drawn | ss, doubled | Source |
+|---|---|---|---|---|---|---|
+| `dyn` | precharge hold | 53.3 | 56.9 | 35.3 | 37.9 | `upset.dom_or2_x1_drawn_dyn_precharge_fc` `upset.dom_or2_x1_keeper2_dyn_precharge_fc` |
+| `dyn` | evaluate hold | 9.10 | 13.1 | 7.23 | 10.3 | `upset.dom_or2_x1_drawn_dyn_evaluate_hold_fc` `upset.dom_or2_x1_keeper2_dyn_evaluate_hold_fc` |
+| `dyn` | evaluate on | 57.6 | 57.8 | 36.2 | 36.3 | `upset.dom_or2_x1_drawn_dyn_evaluate_on_fc` `upset.dom_or2_x1_keeper2_dyn_evaluate_on_fc` |
+| `Y` | precharge hold | 55.9 | 55.9 | 33.5 | 33.5 | `upset.dom_or2_x1_drawn_y_precharge_fc` `upset.dom_or2_x1_keeper2_y_precharge_fc` |
+| `Y` | evaluate hold | 61.3 | 60.2 | 36.5 | 35.8 | `upset.dom_or2_x1_drawn_y_evaluate_hold_fc` `upset.dom_or2_x1_keeper2_y_evaluate_hold_fc` |
+| `Y` | evaluate on | 49.3 | 49.3 | 31.6 | 31.6 | `upset.dom_or2_x1_drawn_y_evaluate_on_fc` `upset.dom_or2_x1_keeper2_y_evaluate_on_fc` |
+| `kg` | evaluate hold, `A` at the noise voltage | 24.0 | 85.3 | 14.5 | 81.6 | `upset.dom_or2_x1_drawn_kg_noise_fc` `upset.dom_or2_x1_keeper2_kg_noise_fc` |
+
+| Row | tt | ss | Source |
+|---|---|---|---|
+| `dom_or2_x1_dyn_qcrit_vs_kit` | 0.174 | 0.216 | `upset.dom_or2_x1_dyn_qcrit_ratio` |
+| `dom_or2_x1_y_qcrit_vs_kit` | 0.942 | 0.942 | `upset.dom_or2_x1_y_qcrit_ratio` |
+| `dom_or2_x1_kg_qcrit_vs_kit` | 0.459 | 0.432 | `upset.dom_or2_x1_kg_qcrit_ratio` |
+
+All three rows miss the target of 1.0 and stand in `signoff/pending` with their causes, which are those of `dom_and2_x1`.
+
+| Figure | tt, drawn | tt, doubled | ss, drawn | ss, doubled | Source |
 |---|---|---|---|---|---|
-| `dyn` | precharge hold | 53.3 | 56.9 | 35.3 | 37.9 |
-| `dyn` | evaluate hold | 9.10 | 13.1 | 7.23 | 10.3 |
-| `dyn` | evaluate on | 57.6 | 57.8 | 36.2 | 36.3 |
-| `Y` | precharge hold | 55.9 | 55.9 | 33.5 | 33.5 |
-| `Y` | evaluate hold | 61.3 | 60.2 | 36.5 | 35.8 |
-| `Y` | evaluate on | 49.3 | 49.3 | 31.6 | 31.6 |
-| `kg` | evaluate hold, `A` at the noise voltage | 24.0 | 85.3 | 14.5 | 81.6 |
+| Evaluate delay, `A` over 2.507 ns into four `A` pins | 266.7 ps | 434.0 ps | 466.0 ps | 638.0 ps | `upset.dom_or2_x1_drawn_evaluate_delay_ps` `upset.dom_or2_x1_keeper2_evaluate_delay_ps` |
+| Noise window on `A` | 0.417 to 0.555 V | 0.417 to 0.614 V | 0.405 to 0.517 V | 0.405 to 0.574 V | `upset.dom_or2_x1_drawn_window_low_v` `upset.dom_or2_x1_drawn_window_high_v` `upset.dom_or2_x1_keeper2_window_low_v` `upset.dom_or2_x1_keeper2_window_high_v` |
 
-| Row | tt | ss |
-|---|---|---|
-| `dom_or2_x1_dyn_qcrit_vs_kit` | 0.174 | 0.216 |
-| `dom_or2_x1_y_qcrit_vs_kit` | 0.942 | 0.942 |
-| `dom_or2_x1_kg_qcrit_vs_kit` | 0.459 | 0.432 |
-
-All three rows miss the target of 1.0 and stand in `signoff/pending` with their causes, which are those of `dom_and2_x1`. The evaluate delay with `A` over 2.507 ns into four `A` pins is 266.7 ps at tt and 466.0 ps at ss with the drawn keeper, and 434.0 and 638.0 ps with the doubled one. The noise window on `A` runs from 0.417 to 0.555 V at tt and from 0.405 to 0.517 V at ss. The drain diffusions lie 1.90 um apart from `dyn` to `Y`, 0.89 um from `dyn` to `kg` and 0.67 um from `Y` to `kg`.
+| Drain diffusions | tt | ss | Source |
+|---|---|---|---|
+| `dyn` to `Y` | 1.90 um | 1.90 um | `upset.dom_or2_x1_dyn_y_spacing_um` |
+| `dyn` to `kg` | 0.89 um | 0.89 um | `upset.dom_or2_x1_dyn_kg_spacing_um` |
+| `Y` to `kg` | 0.67 um | 0.67 um | `upset.dom_or2_x1_y_kg_spacing_um` |
 
 ## Liberty
 
