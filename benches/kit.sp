@@ -16,6 +16,10 @@ Vdom vdom 0 {vdd}
 Vkand vkand 0 {vdd}
 Vdor vdor 0 {vdd}
 Vkor vkor 0 {vdd}
+Vda4 vda4 0 {vdd}
+Vka4 vka4 0 {vdd}
+Vdo4 vdo4 0 {vdd}
+Vko4 vko4 0 {vdd}
 Vref vref 0 {vdd}
 
 * input waveforms, shaped by the chains below
@@ -110,6 +114,55 @@ Xkor_l2 kor_l2 kor_x 0 vdrv 0 sg13g2_or2_1
 Xkor_l3 kor_l3 kor_x 0 vdrv 0 sg13g2_or2_1
 Xkor_l4 kor_l4 kor_x 0 vdrv 0 sg13g2_or2_1
 
+* dom_and4_x1 against sg13g2_and4_1
+* As for dom_and2_x1: A, next to dyn, rises with B, C and D high from one enable chain, which
+* falls at 4.5 ns for both cells.
+Xda4_c1 da4_cm s_clock vdrv 0 sg13g2_inv_1
+Xda4_c2 da4_clk da4_cm vdrv 0 sg13g2_inv_1
+Xda4_a1 da4_am s_data vdrv 0 sg13g2_inv_1
+Xda4_a2 da4_a da4_am vdrv 0 sg13g2_inv_1
+Xda4_e1 da4_em s_enable vdrv 0 sg13g2_inv_1
+Xda4_e2 da4_e da4_em vdrv 0 sg13g2_inv_1
+Xda4 da4_clk da4_a da4_e da4_e da4_e da4_y vda4 0 dom_and4_x1
+Xda4_lc1 da4_lcm s_clock vdrv 0 sg13g2_inv_1
+Xda4_lc2 da4_lclk da4_lcm vdrv 0 sg13g2_inv_1
+Xda4_l1 da4_lclk da4_y vdrv vdrv vdrv da4_l1 vdrv 0 dom_and4_x1
+Xda4_l2 da4_lclk da4_y vdrv vdrv vdrv da4_l2 vdrv 0 dom_and4_x1
+Xda4_l3 da4_lclk da4_y vdrv vdrv vdrv da4_l3 vdrv 0 dom_and4_x1
+Xda4_l4 da4_lclk da4_y vdrv vdrv vdrv da4_l4 vdrv 0 dom_and4_x1
+
+Xka4_a1 ka4_am s_data vdrv 0 sg13g2_inv_1
+Xka4_a2 ka4_a ka4_am vdrv 0 sg13g2_inv_1
+Xka4_e1 ka4_em s_enable vdrv 0 sg13g2_inv_1
+Xka4_e2 ka4_e ka4_em vdrv 0 sg13g2_inv_1
+Xka4 ka4_x ka4_a ka4_e ka4_e ka4_e vka4 0 sg13g2_and4_1
+Xka4_l1 ka4_l1 ka4_x vdrv vdrv vdrv vdrv 0 sg13g2_and4_1
+Xka4_l2 ka4_l2 ka4_x vdrv vdrv vdrv vdrv 0 sg13g2_and4_1
+Xka4_l3 ka4_l3 ka4_x vdrv vdrv vdrv vdrv 0 sg13g2_and4_1
+Xka4_l4 ka4_l4 ka4_x vdrv vdrv vdrv vdrv 0 sg13g2_and4_1
+
+* dom_or4_x1 against sg13g2_or4_1
+* As for dom_or2_x1, with B, C and D held low for both cells.
+Xdo4_c1 do4_cm s_clock vdrv 0 sg13g2_inv_1
+Xdo4_c2 do4_clk do4_cm vdrv 0 sg13g2_inv_1
+Xdo4_a1 do4_am s_data vdrv 0 sg13g2_inv_1
+Xdo4_a2 do4_a do4_am vdrv 0 sg13g2_inv_1
+Xdo4 do4_clk do4_a 0 0 0 do4_y vdo4 0 dom_or4_x1
+Xdo4_lc1 do4_lcm s_clock vdrv 0 sg13g2_inv_1
+Xdo4_lc2 do4_lclk do4_lcm vdrv 0 sg13g2_inv_1
+Xdo4_l1 do4_lclk do4_y 0 0 0 do4_l1 vdrv 0 dom_or4_x1
+Xdo4_l2 do4_lclk do4_y 0 0 0 do4_l2 vdrv 0 dom_or4_x1
+Xdo4_l3 do4_lclk do4_y 0 0 0 do4_l3 vdrv 0 dom_or4_x1
+Xdo4_l4 do4_lclk do4_y 0 0 0 do4_l4 vdrv 0 dom_or4_x1
+
+Xko4_a1 ko4_am s_data vdrv 0 sg13g2_inv_1
+Xko4_a2 ko4_a ko4_am vdrv 0 sg13g2_inv_1
+Xko4 ko4_x ko4_a 0 0 0 vko4 0 sg13g2_or4_1
+Xko4_l1 ko4_l1 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
+Xko4_l2 ko4_l2 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
+Xko4_l3 ko4_l3 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
+Xko4_l4 ko4_l4 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
+
 * kit reference: sg13g2_inv_1 at the Liberty point of 96.6 ps input slew and 23.4 fF
 * A kit inverter's rising edge is about a third slower than its falling edge at one load, so
 * each arc has a stage of its own, whose driving inverter is loaded to bring that arc's input
@@ -183,6 +236,30 @@ set num_threads=1
 .meas tran dom_or2_x1_energy_fj param='-vdd*dor_charge*1e15'
 .meas tran sg13g2_or2_1_energy_fj param='-vdd*kor_charge*1e15'
 .meas tran dom_or2_x1_delay_ratio param='dom_or2_x1_delay_ps/sg13g2_or2_1_delay_ps'
+
+* dom_and4_x1 pair
+.meas tran da4_eval trig v(da4_a) val=half rise=1 td=1.75n targ v(da4_y) val=half rise=1 td=1.75n
+.meas tran ka4_rise trig v(ka4_a) val=half rise=1 td=1.75n targ v(ka4_x) val=half rise=1 td=1.75n
+.meas tran ka4_fall trig v(ka4_a) val=half fall=1 td=1.75n targ v(ka4_x) val=half fall=1 td=1.75n
+.meas tran da4_charge integ i(Vda4) from=1.75n to=4.25n
+.meas tran ka4_charge integ i(Vka4) from=1.75n to=4.25n
+.meas tran dom_and4_x1_delay_ps param='da4_eval*1e12'
+.meas tran sg13g2_and4_1_delay_ps param='max(ka4_rise, ka4_fall)*1e12'
+.meas tran dom_and4_x1_energy_fj param='-vdd*da4_charge*1e15'
+.meas tran sg13g2_and4_1_energy_fj param='-vdd*ka4_charge*1e15'
+.meas tran dom_and4_x1_delay_ratio param='dom_and4_x1_delay_ps/sg13g2_and4_1_delay_ps'
+
+* dom_or4_x1 pair
+.meas tran do4_eval trig v(do4_a) val=half rise=1 td=1.75n targ v(do4_y) val=half rise=1 td=1.75n
+.meas tran ko4_rise trig v(ko4_a) val=half rise=1 td=1.75n targ v(ko4_x) val=half rise=1 td=1.75n
+.meas tran ko4_fall trig v(ko4_a) val=half fall=1 td=1.75n targ v(ko4_x) val=half fall=1 td=1.75n
+.meas tran do4_charge integ i(Vdo4) from=1.75n to=4.25n
+.meas tran ko4_charge integ i(Vko4) from=1.75n to=4.25n
+.meas tran dom_or4_x1_delay_ps param='do4_eval*1e12'
+.meas tran sg13g2_or4_1_delay_ps param='max(ko4_rise, ko4_fall)*1e12'
+.meas tran dom_or4_x1_energy_fj param='-vdd*do4_charge*1e15'
+.meas tran sg13g2_or4_1_energy_fj param='-vdd*ko4_charge*1e15'
+.meas tran dom_or4_x1_delay_ratio param='dom_or4_x1_delay_ps/sg13g2_or4_1_delay_ps'
 
 * clock energy over the idle cycle from 5.25 ns, CLK rising at 5.5 ns
 .meas tran dom_idle_charge integ i(Vdom) from=5.25n to=9.25n

@@ -1,4 +1,4 @@
-dom_and2_x1 charge sharing into a following domino gate
+dom_and2_x1 and dom_and4_x1 charge sharing into a following domino gate
 
 .options num_threads=1
 
@@ -30,6 +30,30 @@ Xload1 clk_load y_next vss y_load1 vdd vss dom_and2_x1
 Xload2 clk_load y_next vss y_load2 vdd vss dom_and2_x1
 Xload3 clk_load y_next vss y_load3 vdd vss dom_and2_x1
 
+* dom_and4_x1: cycle 1 evaluates with A low and B, C and D high, which leaves n1 to n4
+* discharged. D falls in the precharge after it and cuts the stack, while B and C stay high, so
+* that n1 to n3 stay discharged: were B and C to rise again in cycle 2, their channels would
+* pull the floating nodes up to about a third of the supply first. A rises in the middle of
+* cycle 2, and dyn meets all three inner nodes at once.
+* Its clock has a chain of its own, so that the dom_and2_x1 stage sees the same clock edges as alone.
+Xclk41 clk4_n clk_src vdd vss sg13g2_inv_1
+Xclk42 clk4 clk4_n vdd vss sg13g2_inv_1
+Xclk43 clk4_load clk4_n vdd vss sg13g2_inv_1
+Va4 a4_src 0 pwl(0 0 6n 0 6.5n {vdd} 9.5n {vdd} 10n 0)
+Vbc4 bc4_src 0 pwl(0 {vdd} 9.5n {vdd} 10n 0)
+Vd4 d4_src 0 pwl(0 {vdd} 3.5n {vdd} 4n 0)
+Xa41 a4_n a4_src vdd vss sg13g2_inv_1
+Xa42 a4 a4_n vdd vss sg13g2_inv_1
+Xbc41 bc4_n bc4_src vdd vss sg13g2_inv_1
+Xbc42 bc4 bc4_n vdd vss sg13g2_inv_1
+Xd41 d4_n d4_src vdd vss sg13g2_inv_1
+Xd42 d4 d4_n vdd vss sg13g2_inv_1
+Xdut4 clk4 a4 bc4 bc4 d4 y4 vdd vss dom_and4_x1
+Xnext4 clk4 y4 vdd vdd vdd y4_next vdd vss dom_and4_x1
+Xload41 clk4_load y4_next vss vss vss y4_load1 vdd vss dom_and4_x1
+Xload42 clk4_load y4_next vss vss vss y4_load2 vdd vss dom_and4_x1
+Xload43 clk4_load y4_next vss vss vss y4_load3 vdd vss dom_and4_x1
+
 .tran 2p 10.5n
 
 * Cycle 2, from the start of the CLK source's rise to the start of its fall. The driver
@@ -37,5 +61,12 @@ Xload3 clk_load y_next vss y_load3 vdd vss dom_and2_x1
 .meas tran dom_and2_x1_next_y_frac max par('v(y_next)/vdd') from=5n to=9n
 .meas tran dom_and2_x1_dyn_min_frac min par('v(xdut.dyn)/vdd') from=5n to=9n
 .meas tran dom_and2_x1_y_peak_frac max par('v(y)/vdd') from=5n to=9n
+.meas tran dom_and4_x1_next_y_frac max par('v(y4_next)/vdd') from=5n to=9n
+.meas tran dom_and4_x1_dyn_min_frac min par('v(xdut4.dyn)/vdd') from=5n to=9n
+.meas tran dom_and4_x1_y_peak_frac max par('v(y4)/vdd') from=5n to=9n
+* the inner nodes just before A rises, as shares of vdd
+.meas tran dom_and4_x1_n1_frac find par('v(xdut4.n1)/vdd') at=6.2n
+.meas tran dom_and4_x1_n2_frac find par('v(xdut4.n2)/vdd') at=6.2n
+.meas tran dom_and4_x1_n3_frac find par('v(xdut4.n3)/vdd') at=6.2n
 
 .end

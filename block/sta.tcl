@@ -113,7 +113,19 @@ proc driver_of {pin} {
     return {none ""}
 }
 
-set domino {dom_and2_x1 dom_or2_x1}
+set domino {dom_and2_x1 dom_or2_x1 dom_and4_x1 dom_or4_x1}
+
+# The data pins of a domino gate: its inputs but CLK
+proc data_pins_of {gate} {
+    set found {}
+    foreach pin [get_pins $gate/*] {
+        if {[get_property $pin direction] eq "input" && [get_property $pin lib_pin_name] ne "CLK"} {
+            lappend found [get_full_name $pin]
+        }
+    }
+    return [lsort $found]
+}
+
 set gates {}
 foreach cell [get_cells *] {
     if {[get_property $cell ref_name] in $domino} {
@@ -126,8 +138,8 @@ if {[llength $gates] == 0} {
 set level {}
 foreach gate $gates {
     set sources {}
-    foreach pin {A B} {
-        lappend sources [lindex [driver_of [get_pins $gate/$pin]] 0]
+    foreach pin [data_pins_of $gate] {
+        lappend sources [lindex [driver_of [get_pins $pin]] 0]
     }
     if {"port" in $sources && [lsearch -all -inline -not -regexp $sources {^(port|tiehi|tielo)$}] eq ""} {
         dict set level $gate 1
@@ -138,12 +150,12 @@ foreach gate $gates {
         continue
     }
     set sources {}
-    foreach pin {A B} {
-        lassign [driver_of [get_pins $gate/$pin]] type driver
+    foreach pin [data_pins_of $gate] {
+        lassign [driver_of [get_pins $pin]] type driver
         lappend sources [expr {$type in {tiehi tielo} || ($type in $::domino && [dict exists $level $driver]
             && [dict get $level $driver] == 1)}]
     }
-    if {$sources ne {1 1}} {
+    if {0 in $sources} {
         fail "$gate of [shown $netlist] is neither a level-1 nor a level-2 gate"
     }
     dict set level $gate 2
@@ -159,8 +171,8 @@ proc gates_of {number} {
     return [lsort -dictionary $found]
 }
 
-set data_pins(1) [get_pins [concat {*}[lmap gate [gates_of 1] {list $gate/A $gate/B}]]]
-set data_pins(2) [get_pins [concat {*}[lmap gate [gates_of 2] {list $gate/A $gate/B}]]]
+set data_pins(1) [get_pins [concat {*}[lmap gate [gates_of 1] {data_pins_of $gate}]]]
+set data_pins(2) [get_pins [concat {*}[lmap gate [gates_of 2] {data_pins_of $gate}]]]
 set level1_clocks [get_pins [lmap gate [gates_of 1] {string cat $gate/CLK}]]
 set block_inputs [all_inputs -no_clocks]
 

@@ -58,6 +58,12 @@ proc bench::cells {} {
             enable {A {B 1} B {A 1}} idle {{} {B} {A}} evaluate {{A B}}}
         dom_or2_x1 {kind domino clock CLK data {A B} output Y function "CLK & (A | B)" logic "A | B"
             enable {A {B 0} B {A 0}} idle {{}} evaluate {{A} {B}}}
+        dom_and4_x1 {kind domino clock CLK data {A B C D} output Y function "CLK & A & B & C & D"
+            logic "A & B & C & D" enable {A {B 1 C 1 D 1} B {A 1 C 1 D 1} C {A 1 B 1 D 1} D {A 1 B 1 C 1}}
+            idle {{} {B C D} {A B C}} evaluate {{A B C D}}}
+        dom_or4_x1 {kind domino clock CLK data {A B C D} output Y function "CLK & (A | B | C | D)"
+            logic "A | B | C | D" enable {A {B 0 C 0 D 0} B {A 0 C 0 D 0} C {A 0 B 0 D 0} D {A 0 B 0 C 0}}
+            idle {{}} evaluate {{A} {B} {C} {D}}}
         tiehi {kind tie output Y function "1"}
         tielo {kind tie output Y function "0"}
         tap {kind physical}

@@ -57,7 +57,9 @@ proc spice::session {folder deck} {
 
 # Runs each folder's deck.sp, at most jobs at once, and returns the logs in the order given.
 # commands gives another command for some folders, run in the folder with its output as the log.
-# The kit's start-up file finds its models through PDK, so it is set for the runs.
+# The kit's start-up file finds its models through PDK, so it is set for the runs. Standard error
+# goes to deck.err, because ngspice's notes there would otherwise land inside printed lines of
+# the buffered output; both files are searched for problems.
 proc spice::run_all {folders jobs {commands {}}} {
     variable pool
     variable pdk_root
@@ -77,7 +79,7 @@ proc spice::run_all {folders jobs {commands {}}} {
             cd $folder
             set log [open deck.log w]
             set command [expr {[dict exists $commands $folder] ? [dict get $commands $folder] : {ngspice -b deck.sp}}]
-            set pipe [open [list | {*}$command 2>@1] r]
+            set pipe [open [list | {*}$command 2> deck.err] r]
             cd $here
             dict set pool started $folder [clock milliseconds]
             fconfigure $pipe -blocking 0 -translation binary
@@ -113,12 +115,12 @@ proc spice::drain {pipe log folder} {
     close $log
     dict set durations $folder [expr {([clock milliseconds] - [dict get $pool started $folder]) / 1000.0}]
     set text [read_log [file join $folder deck.log]]
-    set problems [problems $text]
+    set problems [problems "$text\n[read_log [file join $folder deck.err]]"]
     if {$status} {
         lappend problems "exit status not zero"
     }
     if {[llength $problems]} {
-        dict set pool failed $folder "[lindex $problems 0]; see [file join $folder deck.log]"
+        dict set pool failed $folder "[lindex $problems 0]; see [file join $folder deck.log] and deck.err"
     } else {
         dict set pool done $folder $text
     }

@@ -246,14 +246,15 @@ test timing-met {the block meets setup and hold at tt and ss under block/block.s
     }
 } -result {{setup tt met} {hold tt met} {setup ss met} {hold ss met}}
 
-# Level 2 sees block inputs only through the rising A to Y arc of level 1. Of the 15 level-1 gates'
-# 30 data pins, one is tied high, and of the 8 level-2 gates' 16, one is tied low.
+# Level 2 sees block inputs only through the rising A to Y arc of level 1. Of the 34 data pins of
+# level 1 (15 dom_and2_x1 and one dom_and4_x1), one is tied high, and of the 20 of level 2 (8
+# dom_or2_x1 and one dom_or4_x1), one is tied low.
 test timing-arcs {every constraint arc of the domino gates is timed on level 1 from the inputs and on level 2 from level 1} -body {
     set report [read_report [run_sta [file join $run_folder timing.rpt] {}]]
     lmap row [dict get $report arcs] {
         list [dict get $row arc] [dict get $row level] [dict get $row from] [dict get $row pins]
     }
-} -result {{setup_rising 1 inputs 29} {hold_rising 1 inputs 29} {setup_falling 1 inputs 29} {hold_falling 1 inputs 29} {setup_rising 2 level-1 15} {hold_rising 2 level-1 15} {setup_falling 2 level-1 15} {hold_falling 2 level-1 15} {setup_falling 2 inputs 15} {hold_falling 2 inputs 15}}
+} -result {{setup_rising 1 inputs 33} {hold_rising 1 inputs 33} {setup_falling 1 inputs 33} {hold_falling 1 inputs 33} {setup_rising 2 level-1 19} {hold_rising 2 level-1 19} {setup_falling 2 level-1 19} {hold_falling 2 level-1 19} {setup_falling 2 inputs 19} {hold_falling 2 inputs 19}}
 
 test timing-early-input {an input that rises before its launching falling edge fails hold_falling at tt and ss} -body {
     set report [read_report [run_sta [file join $run_folder early_input.rpt] \
@@ -267,7 +268,10 @@ test timing-late-input {an input that falls after the next rising edge fails set
     worst_rows $report setup
 } -result {tt setup_rising a10 l1_and_5/B negative ss setup_rising a10 l1_and_5/B negative}
 
-# The output setup fails as well, so the arc table shows the level-2 check.
+# The output setup fails as well, so the arc table shows the level-2 check. With the high phase
+# cut, the inputs also fall only 0.55 ns after CLK rises, and at ss that is shorter than the
+# hold_rising of the dom_and4_x1's A pin, whose four-high stack keeps dyn discharging longer than
+# a dom_and2_x1 does, so that level-1 hold fails at ss as well.
 test timing-late-rise {a level-1 output rising after CLK falls at level 2 fails setup_falling at tt and ss} -body {
     set report [read_report [run_sta [file join $run_folder late_rise.rpt] \
         [list BLOCK_SDC [file join $cases block_late_rise.sdc]]]]
@@ -279,7 +283,7 @@ test timing-late-rise {a level-1 output rising after CLK falls at level 2 fails 
         }
     }
     set rows
-} -result {{setup_falling 2 level-1 1 1}}
+} -result {{hold_rising 1 inputs 0 1} {setup_falling 2 level-1 1 1}}
 
 # ---------------------------------------------------------------- inputs that cannot be read
 
@@ -353,7 +357,7 @@ proc simulate {netlist {parameters {}}} {
     foreach line [split $output \n] {
         if {[regexp {^mismatch vector \d+ (low|high) \S+ = [01xz], expected [01]$} $line]} {
             lappend mismatches $line
-        } elseif {[regexp {^ones((?: \d+){8})$} $line -> counts]} {
+        } elseif {[regexp {^ones((?: \d+){9})$} $line -> counts]} {
             set ones [string trim $counts]
         } elseif {[regexp {^vectors (\d+) checks (\d+) mismatches (\d+)$} $line -> vectors checks wrong]} {
             set totals [list $vectors $checks $wrong]
@@ -391,7 +395,7 @@ test sim-tree {block/tree.v computes y and y0_n for every vector, with each outp
     set result [simulate $tree]
     set seen [lmap count [dict get $result ones] {expr {$count > 0 && $count < [dict get $result vectors]}}]
     list [dict get $result vectors] [dict get $result checks] [dict get $result mismatches] $seen
-} -result {200 3600 {} {1 1 1 1 1 1 1 1}}
+} -result {200 4000 {} {1 1 1 1 1 1 1 1 1}}
 
 test sim-planted {a wrong expectation planted by the test is reported as the one mismatch} -body {
     dict get [simulate $tree {PLANTED_VECTOR 5 PLANTED_OUTPUT 3}] mismatches

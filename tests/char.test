@@ -392,6 +392,27 @@ test kit-pin-capacitance-missing {a pin without rise_capacitance is an error} -b
     kit_reference::pin_capacitance [case char_pin_no_rise.lib] sg13g2_inv_1 A
 } -returnCodes error -match glob -result {Liberty *char_pin_no_rise.lib, sg13g2_inv_1 pin A has no rise_capacitance}
 
+# A run folder whose command prints to both streams, as ngspice prints notes to standard error
+proc two_stream_folder {name script} {
+    set folder [file join $::run_folder $name]
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder print.sh] w]
+    puts $out $script
+    close $out
+    return $folder
+}
+
+test run-note-apart {a note on standard error does not break a printed line} -body {
+    set folder [two_stream_folder streams_note {printf 'leak_9'; echo 'Note: Starting dynamic gmin stepping' >&2; printf ' = 1.5e-10\n'}]
+    spice::value [spice::values [lindex [spice::run_all [list $folder] 1 [dict create $folder {sh print.sh}]] 0]] leak_9
+} -result 1.5e-10
+
+test run-error-on-stderr {an error that ngspice prints on standard error fails the run} -body {
+    set folder [two_stream_folder streams_error {echo 'leak_0 = 1e-10'; echo 'Error: no such vector leak_1' >&2}]
+    spice::run_all [list $folder] 1 [dict create $folder {sh print.sh}]
+} -returnCodes error -match glob -result {ngspice failed: *streams_error: Error: no such vector leak_1; see *deck.log and deck.err}
+
 # The first entry of a table of an arc in a Liberty file, at the shortest slew and lightest load
 proc first_entry {path cell pin related type table} {
     set text [kit_reference::read_liberty $path]

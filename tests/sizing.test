@@ -65,6 +65,22 @@ test variant-unknown-role {an unknown device role is an error} -body {
 
 # ---------------------------------------------------------------- delays
 
+test sides-two-and-four {the FO4 stage holds every data input but A at the gate's side level} -body {
+    set found {}
+    foreach {inputs side} {2 vdrv 4 vdrv 4 0} {
+        set sizing::inputs $inputs
+        set sizing::side $side
+        lappend found [sizing::sides]
+    }
+    set found
+} -result {vdrv {vdrv vdrv vdrv} {0 0 0}}
+
+test stage-four-inputs {a four-input gate and its loads each name an instance, eight ports and a subcircuit} -body {
+    set sizing::inputs 4
+    set sizing::side 0
+    lmap line [lrange [sizing::stage s_drawn dom_or4_x1] 5 6] {llength $line}
+} -result {10 10}
+
 proc printed {pairs} {
     spice::values [join [lmap {name value} $pairs {format "%s = %s" $name $value}] \n]
 }

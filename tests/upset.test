@@ -59,6 +59,28 @@ set description {next A series {B} parallel {}}
 
 # ---------------------------------------------------------------- searches
 
+test wiring-sum {the wiring on dyn sums the capacitors that reach it, in fF, whatever their unit} -body {
+    format %.4f [upset::wiring_ff {
+        "Cw1 A dyn 1.5e-16"
+        "Cw2 dyn VSS 0.3f"
+        "Cw3 B kg 1e-16"
+        "Cw4 dyn n1 20a"
+        "X1 dyn A n1 VSS sg13_lv_nmos w=1u l=0.13u"
+    } dyn]
+} -result 0.4700
+
+test wiring-none {a node that no capacitor reaches is an error} -body {
+    upset::wiring_ff {"Cw3 B kg 1e-16"} dyn
+} -returnCodes error -result {no capacitor reaches dyn}
+
+test wiring-garbled {a capacitor value that is not a SPICE value is an error} -body {
+    upset::wiring_ff {"Cw1 A dyn 1.5e-16x"} dyn
+} -returnCodes error -result {"1.5e-16x" is not a SPICE value}
+
+test wiring-extra-word {a capacitor line with a fifth word is an error} -body {
+    upset::wiring_ff {"Cw1 A dyn 1.5e-16 m=2"} dyn
+} -returnCodes error -result {a capacitor line of four words was expected: Cw1 A dyn 1.5e-16 m=2}
+
 test bisect-no-edge-high {a bracket with no upset at its high end fails instead of giving a number} -body {
     upset::bisect {constant_probe 0} 0.1 200.0 11 log
 } -returnCodes error -match glob -result {the bracket 0.1 to 200.0 holds no edge: the outcome at 200.0 is 0}

@@ -10,14 +10,18 @@ source [file join $sizing_folder study.tcl]
 
 namespace eval sizing {
     variable root [file dirname $::sizing_folder]
-    # each gate's kit cell, and the level of its other data inputs in the FO4 stage
+    # each gate's kit cell, its data inputs, and the level of the inputs other than A in the FO4
+    # stage
     variable gates {
-        dom_and2_x1 {kit sg13g2_and2_1 side vdrv}
-        dom_or2_x1 {kit sg13g2_or2_1 side 0}
+        dom_and2_x1 {kit sg13g2_and2_1 inputs 2 side vdrv}
+        dom_or2_x1 {kit sg13g2_or2_1 inputs 2 side 0}
+        dom_and4_x1 {kit sg13g2_and4_1 inputs 4 side vdrv}
+        dom_or4_x1 {kit sg13g2_or4_1 inputs 4 side 0}
     }
     variable gate ""
     variable kit ""
     variable side ""
+    variable inputs 2
 
     # the nodes and states that the sizing rule holds to the target
     variable rule {y precharge y evaluate_hold y evaluate_on dyn precharge dyn evaluate_on}
@@ -40,6 +44,20 @@ namespace eval sizing {
         n070_pre100 {out_n 0.70 pre 1.00}
         n069_pre102 {out_n 0.69 pre 1.02}
         n070_pre104 {out_n 0.70 pre 1.04}
+    }
+    dict set tried dom_and4_x1 {
+        drawn {}
+        n064 {out_n 0.64}
+        n072 {out_n 0.72}
+        pre096 {pre 0.96}
+        pre090 {pre 0.90}
+        s130 {stack 1.30 foot 1.30}
+    }
+    dict set tried dom_or4_x1 {
+        drawn {}
+        n064 {out_n 0.64}
+        pre096 {pre 0.96}
+        pre090 {pre 0.90}
     }
     dict set tried dom_or2_x1 {
         drawn {}
@@ -154,28 +172,35 @@ proc sizing::variant {name ports lines sizes suffix} {
 # One FO4 stage as the kit bench builds it: A from a kit inverter chain rises with the other data
 # input at the gate's side level, and four copies of the same subcircuit load Y on their A pins
 proc sizing::stage {prefix subckt} {
-    variable side
+    set sides [sides]
     return [list \
         "V$prefix ${prefix}_vdd 0 {vdd}" \
         "X${prefix}_c1 ${prefix}_cm s_clock vdrv 0 sg13g2_inv_1" \
         "X${prefix}_c2 ${prefix}_clk ${prefix}_cm vdrv 0 sg13g2_inv_1" \
         "X${prefix}_a1 ${prefix}_am s_data vdrv 0 sg13g2_inv_1" \
         "X${prefix}_a2 ${prefix}_a ${prefix}_am vdrv 0 sg13g2_inv_1" \
-        "X$prefix ${prefix}_clk ${prefix}_a $side ${prefix}_y ${prefix}_vdd 0 $subckt" \
-        {*}[lmap k {1 2 3 4} {format "X%s_l%d %s_clk %s_y %s %s_l%d vdrv 0 %s" $prefix $k $prefix $prefix $side $prefix $k $subckt}] \
+        "X$prefix ${prefix}_clk ${prefix}_a $sides ${prefix}_y ${prefix}_vdd 0 $subckt" \
+        {*}[lmap k {1 2 3 4} {format "X%s_l%d %s_clk %s_y %s %s_l%d vdrv 0 %s" $prefix $k $prefix $prefix $sides $prefix $k $subckt}] \
         ".meas tran ${prefix}_eval trig v(${prefix}_a) val={vdd/2} rise=1 td=1.75n targ v(${prefix}_y) val={vdd/2} rise=1 td=1.75n"]
+}
+
+# The level of every data input but A, in port order
+proc sizing::sides {} {
+    variable side
+    variable inputs
+    return [join [lrepeat [expr {$inputs - 1}] $side]]
 }
 
 proc sizing::delay_deck {corner netlists names} {
     variable kit
-    variable side
+    set sides [sides]
     set lines [list [spice::header "FO4 evaluate delay of each sizing at [dict get $corner name]" $corner $netlists]]
     lappend lines "Vdrv vdrv 0 {vdd}" "Vkit kit_vdd 0 {vdd}" \
         "Vclock s_clock 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)" \
         "Vdata s_data 0 pulse(0 {vdd} 2n 50p 50p 0.95n 20n)" \
         "Xkit_a1 kit_am s_data vdrv 0 sg13g2_inv_1" "Xkit_a2 kit_a kit_am vdrv 0 sg13g2_inv_1" \
-        "Xkit kit_x kit_a $side kit_vdd 0 $kit" \
-        {*}[lmap k {1 2 3 4} {format "Xkit_l%d kit_l%d kit_x %s vdrv 0 %s" $k $k $side $kit}] \
+        "Xkit kit_x kit_a $sides kit_vdd 0 $kit" \
+        {*}[lmap k {1 2 3 4} {format "Xkit_l%d kit_l%d kit_x %s vdrv 0 %s" $k $k $sides $kit}] \
         ".meas tran kit_rise trig v(kit_a) val={vdd/2} rise=1 td=1.75n targ v(kit_x) val={vdd/2} rise=1 td=1.75n" \
         ".meas tran kit_fall trig v(kit_a) val={vdd/2} fall=1 td=1.75n targ v(kit_x) val={vdd/2} fall=1 td=1.75n"
     foreach name $names {
@@ -233,6 +258,7 @@ proc sizing::main {gate_name corner_name folder args} {
     variable gate
     variable kit
     variable side
+    variable inputs
     variable gates
     variable tried
     variable sizings
@@ -243,6 +269,7 @@ proc sizing::main {gate_name corner_name folder args} {
     set gate $gate_name
     set kit [dict get $gates $gate kit]
     set side [dict get $gates $gate side]
+    set inputs [dict get $gates $gate inputs]
     set sizings [dict get $tried $gate]
     if {[llength $args]} {
         set chosen [dict create]

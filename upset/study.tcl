@@ -300,6 +300,8 @@ proc study::main {} {
             lassign $pair first second distance
             figure [string tolower ${gate}_${first}_${second}_spacing_um] $distance
         }
+        lassign [upset::subckt $netlist $gate] ports lines
+        figure ${gate}_dyn_wiring_ff [upset::wiring_ff $lines dyn]
     }
 
     foreach row $rows {

@@ -55,6 +55,8 @@ namespace eval upset {
     variable gates {
         dom_and2_x1 {next A series {B} parallel {}}
         dom_or2_x1 {next A series {} parallel {B}}
+        dom_and4_x1 {next A series {B C D} parallel {}}
+        dom_or4_x1 {next A series {} parallel {B C D}}
     }
     variable reference sg13g2_inv_1
     variable loads 4
@@ -122,6 +124,34 @@ proc upset::subckt {text name} {
 }
 
 # Names of every subcircuit in a netlist's text, in order
+# The wiring capacitance on a node of a subcircuit's lines, in fF: the sum of every capacitor
+# with the node at either end
+proc upset::wiring_ff {lines node} {
+    set total 0.0
+    set found 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "a capacitor line of four words was expected: $line"
+        }
+        lassign $words name first second value
+        if {$node ni [list $first $second]} {
+            continue
+        }
+        lassign [spice_value $value] mantissa suffix
+        set scale [dict get {"" 1e15 f 1.0 a 1e-3 p 1e3} [string tolower $suffix]]
+        set total [expr {$total + $mantissa * $scale}]
+        incr found
+    }
+    if {!$found} {
+        error "no capacitor reaches $node"
+    }
+    return $total
+}
+
 proc upset::subckt_names {text} {
     set names {}
     foreach line [split $text \n] {

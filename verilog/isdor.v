@@ -45,6 +45,40 @@ endmodule
 `endcelldefine
 
 `celldefine
+module dom_and4_x1 (CLK, A, B, C, D, Y);
+    input CLK;
+    input A;
+    input B;
+    input C;
+    input D;
+    output Y;
+
+    reg IQ;
+    always @* if (CLK) IQ = A & B & C & D;
+    wire IQN = ~IQ;
+    assign Y = CLK & IQ;
+
+    // delays at 1 fF
+    specify
+        (posedge CLK => (Y : 1'b1)) = 0.124398;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0703591;  // falling_edge cell_fall
+        (A +=> Y) = 0.0914399;  // cell_rise only
+        (B +=> Y) = 0.104286;  // cell_rise only
+        (C +=> Y) = 0.11363;  // cell_rise only
+        (D +=> Y) = 0.119398;  // cell_rise only
+        $setuphold(posedge CLK, negedge A, -0.0918156, 0.133096);
+        $setuphold(negedge CLK, posedge A, 0.0893456, -0.0517148);
+        $setuphold(posedge CLK, negedge B, -0.0857061, 0.124846);
+        $setuphold(negedge CLK, posedge B, 0.102107, -0.0646539);
+        $setuphold(posedge CLK, negedge C, -0.0791842, 0.117346);
+        $setuphold(negedge CLK, posedge C, 0.111415, -0.0740641);
+        $setuphold(posedge CLK, negedge D, -0.071919, 0.107596);
+        $setuphold(negedge CLK, posedge D, 0.117362, -0.0796966);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module dom_or2_x1 (CLK, A, B, Y);
     input CLK;
     input A;
@@ -66,6 +100,40 @@ module dom_or2_x1 (CLK, A, B, Y);
         $setuphold(negedge CLK, posedge A, 0.0527755, -0.0350816);
         $setuphold(posedge CLK, negedge B, -0.0449683, 0.0617755);
         $setuphold(negedge CLK, posedge B, 0.0530223, -0.0352046);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module dom_or4_x1 (CLK, A, B, C, D, Y);
+    input CLK;
+    input A;
+    input B;
+    input C;
+    input D;
+    output Y;
+
+    reg IQ;
+    always @* if (CLK) IQ = A | B | C | D;
+    wire IQN = ~IQ;
+    assign Y = CLK & IQ;
+
+    // delays at 1 fF
+    specify
+        (posedge CLK => (Y : 1'b1)) = 0.0767232;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0802251;  // falling_edge cell_fall
+        (A +=> Y) = 0.0655792;  // cell_rise only
+        (B +=> Y) = 0.064617;  // cell_rise only
+        (C +=> Y) = 0.06462;  // cell_rise only
+        (D +=> Y) = 0.0649461;  // cell_rise only
+        $setuphold(posedge CLK, negedge A, -0.0544331, 0.0723629);
+        $setuphold(negedge CLK, posedge A, 0.0611129, -0.0402106);
+        $setuphold(posedge CLK, negedge B, -0.0553662, 0.0738629);
+        $setuphold(negedge CLK, posedge B, 0.0599303, -0.0392107);
+        $setuphold(posedge CLK, negedge C, -0.0554305, 0.0738629);
+        $setuphold(negedge CLK, posedge C, 0.0601463, -0.0391614);
+        $setuphold(posedge CLK, negedge D, -0.0550309, 0.0736129);
+        $setuphold(negedge CLK, posedge D, 0.0603698, -0.0395473);
     endspecify
 endmodule
 `endcelldefine

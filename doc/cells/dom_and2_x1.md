@@ -123,11 +123,12 @@ The noise voltages of the template (`upset_noise_v`) lie inside both windows at 
 
 The least distances between the drain diffusions of the three nodes come from the cell's GDS. The closest pair is the `dyn` drain of `Xa` and the `kg` drain of `Xfbn`, which sit side by side in the NMOS band, so a strike between them can charge both.
 
-| Drain diffusions | tt | ss | Source |
+| Layout figure | tt | ss | Source |
 |---|---|---|---|
-| `dyn` to `Y` | 1.63 um | 1.63 um | `upset.dom_and2_x1_dyn_y_spacing_um` |
-| `dyn` to `kg` | 0.62 um | 0.62 um | `upset.dom_and2_x1_dyn_kg_spacing_um` |
-| `Y` to `kg` | 0.67 um | 0.67 um | `upset.dom_and2_x1_y_kg_spacing_um` |
+| Drain diffusions, `dyn` to `Y` | 1.63 um | 1.63 um | `upset.dom_and2_x1_dyn_y_spacing_um` |
+| Drain diffusions, `dyn` to `kg` | 0.62 um | 0.62 um | `upset.dom_and2_x1_dyn_kg_spacing_um` |
+| Drain diffusions, `Y` to `kg` | 0.67 um | 0.67 um | `upset.dom_and2_x1_y_kg_spacing_um` |
+| Wiring capacitance on `dyn` in the extracted netlist | 1.48 fF | 1.48 fF | `upset.dom_and2_x1_dyn_wiring_ff` |
 
 ## Liberty
 

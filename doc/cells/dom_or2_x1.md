@@ -88,11 +88,12 @@ All three rows miss the target of 1.0 and stand in `signoff/pending` with their 
 | Evaluate delay, `A` over 2.507 ns into four `A` pins | 266.7 ps | 434.0 ps | 466.0 ps | 638.0 ps | `upset.dom_or2_x1_drawn_evaluate_delay_ps` `upset.dom_or2_x1_keeper2_evaluate_delay_ps` |
 | Noise window on `A` | 0.417 to 0.555 V | 0.417 to 0.614 V | 0.405 to 0.517 V | 0.405 to 0.574 V | `upset.dom_or2_x1_drawn_window_low_v` `upset.dom_or2_x1_drawn_window_high_v` `upset.dom_or2_x1_keeper2_window_low_v` `upset.dom_or2_x1_keeper2_window_high_v` |
 
-| Drain diffusions | tt | ss | Source |
+| Layout figure | tt | ss | Source |
 |---|---|---|---|
-| `dyn` to `Y` | 1.90 um | 1.90 um | `upset.dom_or2_x1_dyn_y_spacing_um` |
-| `dyn` to `kg` | 0.89 um | 0.89 um | `upset.dom_or2_x1_dyn_kg_spacing_um` |
-| `Y` to `kg` | 0.67 um | 0.67 um | `upset.dom_or2_x1_y_kg_spacing_um` |
+| Drain diffusions, `dyn` to `Y` | 1.90 um | 1.90 um | `upset.dom_or2_x1_dyn_y_spacing_um` |
+| Drain diffusions, `dyn` to `kg` | 0.89 um | 0.89 um | `upset.dom_or2_x1_dyn_kg_spacing_um` |
+| Drain diffusions, `Y` to `kg` | 0.67 um | 0.67 um | `upset.dom_or2_x1_y_kg_spacing_um` |
+| Wiring capacitance on `dyn` in the extracted netlist | 1.56 fF | 1.56 fF | `upset.dom_or2_x1_dyn_wiring_ff` |
 
 ## Liberty
 
