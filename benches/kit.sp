@@ -16,10 +16,14 @@ Vdom vdom 0 {vdd}
 Vkand vkand 0 {vdd}
 Vdor vdor 0 {vdd}
 Vkor vkor 0 {vdd}
+Vda3 vda3 0 {vdd}
+Vka3 vka3 0 {vdd}
 Vda4 vda4 0 {vdd}
 Vka4 vka4 0 {vdd}
 Vdo4 vdo4 0 {vdd}
 Vko4 vko4 0 {vdd}
+Vdao vdao 0 {vdd}
+Vkao vkao 0 {vdd}
 Vref vref 0 {vdd}
 
 * input waveforms, shaped by the chains below
@@ -114,6 +118,32 @@ Xkor_l2 kor_l2 kor_x 0 vdrv 0 sg13g2_or2_1
 Xkor_l3 kor_l3 kor_x 0 vdrv 0 sg13g2_or2_1
 Xkor_l4 kor_l4 kor_x 0 vdrv 0 sg13g2_or2_1
 
+* dom_and3_x1 against sg13g2_and3_1
+* As for dom_and2_x1: A rises with B and C high from one enable chain.
+Xda3_c1 da3_cm s_clock vdrv 0 sg13g2_inv_1
+Xda3_c2 da3_clk da3_cm vdrv 0 sg13g2_inv_1
+Xda3_a1 da3_am s_data vdrv 0 sg13g2_inv_1
+Xda3_a2 da3_a da3_am vdrv 0 sg13g2_inv_1
+Xda3_e1 da3_em s_enable vdrv 0 sg13g2_inv_1
+Xda3_e2 da3_e da3_em vdrv 0 sg13g2_inv_1
+Xda3 da3_clk da3_a da3_e da3_e da3_y vda3 0 dom_and3_x1
+Xda3_lc1 da3_lcm s_clock vdrv 0 sg13g2_inv_1
+Xda3_lc2 da3_lclk da3_lcm vdrv 0 sg13g2_inv_1
+Xda3_l1 da3_lclk da3_y vdrv vdrv da3_l1 vdrv 0 dom_and3_x1
+Xda3_l2 da3_lclk da3_y vdrv vdrv da3_l2 vdrv 0 dom_and3_x1
+Xda3_l3 da3_lclk da3_y vdrv vdrv da3_l3 vdrv 0 dom_and3_x1
+Xda3_l4 da3_lclk da3_y vdrv vdrv da3_l4 vdrv 0 dom_and3_x1
+
+Xka3_a1 ka3_am s_data vdrv 0 sg13g2_inv_1
+Xka3_a2 ka3_a ka3_am vdrv 0 sg13g2_inv_1
+Xka3_e1 ka3_em s_enable vdrv 0 sg13g2_inv_1
+Xka3_e2 ka3_e ka3_em vdrv 0 sg13g2_inv_1
+Xka3 ka3_x ka3_a ka3_e ka3_e vka3 0 sg13g2_and3_1
+Xka3_l1 ka3_l1 ka3_x vdrv vdrv vdrv 0 sg13g2_and3_1
+Xka3_l2 ka3_l2 ka3_x vdrv vdrv vdrv 0 sg13g2_and3_1
+Xka3_l3 ka3_l3 ka3_x vdrv vdrv vdrv 0 sg13g2_and3_1
+Xka3_l4 ka3_l4 ka3_x vdrv vdrv vdrv 0 sg13g2_and3_1
+
 * dom_and4_x1 against sg13g2_and4_1
 * As for dom_and2_x1: A, next to dyn, rises with B, C and D high from one enable chain, which
 * falls at 4.5 ns for both cells.
@@ -162,6 +192,38 @@ Xko4_l1 ko4_l1 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
 Xko4_l2 ko4_l2 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
 Xko4_l3 ko4_l3 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
 Xko4_l4 ko4_l4 ko4_x 0 0 0 vdrv 0 sg13g2_or4_1
+
+* dom_ao22_x1 against sg13g2_a22oi_1 followed by sg13g2_inv_1
+* A1 rises with A2 high from the enable chain and B1, B2 low, for both. The kit pair shares one
+* supply, and each pair of the kit's load is the same a22oi and inverter, entered at A1.
+Xdao_c1 dao_cm s_clock vdrv 0 sg13g2_inv_1
+Xdao_c2 dao_clk dao_cm vdrv 0 sg13g2_inv_1
+Xdao_a1 dao_am s_data vdrv 0 sg13g2_inv_1
+Xdao_a2 dao_a dao_am vdrv 0 sg13g2_inv_1
+Xdao_e1 dao_em s_enable vdrv 0 sg13g2_inv_1
+Xdao_e2 dao_e dao_em vdrv 0 sg13g2_inv_1
+Xdao dao_clk dao_a dao_e 0 0 dao_y vdao 0 dom_ao22_x1
+Xdao_lc1 dao_lcm s_clock vdrv 0 sg13g2_inv_1
+Xdao_lc2 dao_lclk dao_lcm vdrv 0 sg13g2_inv_1
+Xdao_l1 dao_lclk dao_y vdrv 0 0 dao_l1 vdrv 0 dom_ao22_x1
+Xdao_l2 dao_lclk dao_y vdrv 0 0 dao_l2 vdrv 0 dom_ao22_x1
+Xdao_l3 dao_lclk dao_y vdrv 0 0 dao_l3 vdrv 0 dom_ao22_x1
+Xdao_l4 dao_lclk dao_y vdrv 0 0 dao_l4 vdrv 0 dom_ao22_x1
+
+Xkao_a1 kao_am s_data vdrv 0 sg13g2_inv_1
+Xkao_a2 kao_a kao_am vdrv 0 sg13g2_inv_1
+Xkao_e1 kao_em s_enable vdrv 0 sg13g2_inv_1
+Xkao_e2 kao_e kao_em vdrv 0 sg13g2_inv_1
+Xkao kao_n kao_a kao_e 0 0 vkao 0 sg13g2_a22oi_1
+Xkao_i kao_x kao_n vkao 0 sg13g2_inv_1
+Xkao_l1 kao_l1n kao_x vdrv 0 0 vdrv 0 sg13g2_a22oi_1
+Xkao_l1i kao_l1 kao_l1n vdrv 0 sg13g2_inv_1
+Xkao_l2 kao_l2n kao_x vdrv 0 0 vdrv 0 sg13g2_a22oi_1
+Xkao_l2i kao_l2 kao_l2n vdrv 0 sg13g2_inv_1
+Xkao_l3 kao_l3n kao_x vdrv 0 0 vdrv 0 sg13g2_a22oi_1
+Xkao_l3i kao_l3 kao_l3n vdrv 0 sg13g2_inv_1
+Xkao_l4 kao_l4n kao_x vdrv 0 0 vdrv 0 sg13g2_a22oi_1
+Xkao_l4i kao_l4 kao_l4n vdrv 0 sg13g2_inv_1
 
 * kit reference: sg13g2_inv_1 at the Liberty point of 96.6 ps input slew and 23.4 fF
 * A kit inverter's rising edge is about a third slower than its falling edge at one load, so
@@ -237,6 +299,18 @@ set num_threads=1
 .meas tran sg13g2_or2_1_energy_fj param='-vdd*kor_charge*1e15'
 .meas tran dom_or2_x1_delay_ratio param='dom_or2_x1_delay_ps/sg13g2_or2_1_delay_ps'
 
+* dom_and3_x1 pair
+.meas tran da3_eval trig v(da3_a) val=half rise=1 td=1.75n targ v(da3_y) val=half rise=1 td=1.75n
+.meas tran ka3_rise trig v(ka3_a) val=half rise=1 td=1.75n targ v(ka3_x) val=half rise=1 td=1.75n
+.meas tran ka3_fall trig v(ka3_a) val=half fall=1 td=1.75n targ v(ka3_x) val=half fall=1 td=1.75n
+.meas tran da3_charge integ i(Vda3) from=1.75n to=4.25n
+.meas tran ka3_charge integ i(Vka3) from=1.75n to=4.25n
+.meas tran dom_and3_x1_delay_ps param='da3_eval*1e12'
+.meas tran sg13g2_and3_1_delay_ps param='max(ka3_rise, ka3_fall)*1e12'
+.meas tran dom_and3_x1_energy_fj param='-vdd*da3_charge*1e15'
+.meas tran sg13g2_and3_1_energy_fj param='-vdd*ka3_charge*1e15'
+.meas tran dom_and3_x1_delay_ratio param='dom_and3_x1_delay_ps/sg13g2_and3_1_delay_ps'
+
 * dom_and4_x1 pair
 .meas tran da4_eval trig v(da4_a) val=half rise=1 td=1.75n targ v(da4_y) val=half rise=1 td=1.75n
 .meas tran ka4_rise trig v(ka4_a) val=half rise=1 td=1.75n targ v(ka4_x) val=half rise=1 td=1.75n
@@ -260,6 +334,18 @@ set num_threads=1
 .meas tran dom_or4_x1_energy_fj param='-vdd*do4_charge*1e15'
 .meas tran sg13g2_or4_1_energy_fj param='-vdd*ko4_charge*1e15'
 .meas tran dom_or4_x1_delay_ratio param='dom_or4_x1_delay_ps/sg13g2_or4_1_delay_ps'
+
+* dom_ao22_x1 pair: the kit's delay runs from A1 through the a22oi and the inverter to X
+.meas tran dao_eval trig v(dao_a) val=half rise=1 td=1.75n targ v(dao_y) val=half rise=1 td=1.75n
+.meas tran kao_rise trig v(kao_a) val=half rise=1 td=1.75n targ v(kao_x) val=half rise=1 td=1.75n
+.meas tran kao_fall trig v(kao_a) val=half fall=1 td=1.75n targ v(kao_x) val=half fall=1 td=1.75n
+.meas tran dao_charge integ i(Vdao) from=1.75n to=4.25n
+.meas tran kao_charge integ i(Vkao) from=1.75n to=4.25n
+.meas tran dom_ao22_x1_delay_ps param='dao_eval*1e12'
+.meas tran sg13g2_a22oi_1_inv_delay_ps param='max(kao_rise, kao_fall)*1e12'
+.meas tran dom_ao22_x1_energy_fj param='-vdd*dao_charge*1e15'
+.meas tran sg13g2_a22oi_1_inv_energy_fj param='-vdd*kao_charge*1e15'
+.meas tran dom_ao22_x1_delay_ratio param='dom_ao22_x1_delay_ps/sg13g2_a22oi_1_inv_delay_ps'
 
 * clock energy over the idle cycle from 5.25 ns, CLK rising at 5.5 ns
 .meas tran dom_idle_charge integ i(Vdom) from=5.25n to=9.25n

@@ -1,4 +1,4 @@
-dom_and2_x1 and dom_and4_x1 charge sharing into a following domino gate
+dom_and2_x1, dom_and3_x1, dom_and4_x1 and dom_ao22_x1 charge sharing into a following domino gate
 
 .options num_threads=1
 
@@ -54,6 +54,44 @@ Xload41 clk4_load y4_next vss vss vss y4_load1 vdd vss dom_and4_x1
 Xload42 clk4_load y4_next vss vss vss y4_load2 vdd vss dom_and4_x1
 Xload43 clk4_load y4_next vss vss vss y4_load3 vdd vss dom_and4_x1
 
+* dom_and3_x1: as dom_and4_x1, with C cutting the stack and B held high, so that dyn meets n1
+* and n2 at once when A rises.
+Xclk31 clk3_n clk_src vdd vss sg13g2_inv_1
+Xclk32 clk3 clk3_n vdd vss sg13g2_inv_1
+Xclk33 clk3_load clk3_n vdd vss sg13g2_inv_1
+Va3 a3_src 0 pwl(0 0 6n 0 6.5n {vdd} 9.5n {vdd} 10n 0)
+Vb3 b3_src 0 pwl(0 {vdd} 9.5n {vdd} 10n 0)
+Vc3 c3_src 0 pwl(0 {vdd} 3.5n {vdd} 4n 0)
+Xa31 a3_n a3_src vdd vss sg13g2_inv_1
+Xa32 a3 a3_n vdd vss sg13g2_inv_1
+Xb31 b3_n b3_src vdd vss sg13g2_inv_1
+Xb32 b3 b3_n vdd vss sg13g2_inv_1
+Xc31 c3_n c3_src vdd vss sg13g2_inv_1
+Xc32 c3 c3_n vdd vss sg13g2_inv_1
+Xdut3 clk3 a3 b3 c3 y3 vdd vss dom_and3_x1
+Xnext3 clk3 y3 vdd vdd y3_next vdd vss dom_and3_x1
+Xload31 clk3_load y3_next vss vss y3_load1 vdd vss dom_and3_x1
+Xload32 clk3_load y3_next vss vss y3_load2 vdd vss dom_and3_x1
+Xload33 clk3_load y3_next vss vss y3_load3 vdd vss dom_and3_x1
+
+* dom_ao22_x1: cycle 1 evaluates with A1 and B1 low and A2 and B2 high, which leaves na, nb
+* and n1 discharged. A2 and B2 fall in the precharge after it and cut both branches, and A1
+* and B1 rise together in the middle of cycle 2, so that dyn meets both inner nodes at once.
+Xclko1 clko_n clk_src vdd vss sg13g2_inv_1
+Xclko2 clko clko_n vdd vss sg13g2_inv_1
+Xclko3 clko_load clko_n vdd vss sg13g2_inv_1
+Vao1 ao1_src 0 pwl(0 0 6n 0 6.5n {vdd} 9.5n {vdd} 10n 0)
+Vao2 ao2_src 0 pwl(0 {vdd} 3.5n {vdd} 4n 0)
+Xao11 ao1_n ao1_src vdd vss sg13g2_inv_1
+Xao12 ao1 ao1_n vdd vss sg13g2_inv_1
+Xao21 ao2_n ao2_src vdd vss sg13g2_inv_1
+Xao22 ao2 ao2_n vdd vss sg13g2_inv_1
+Xdutao clko ao1 ao2 ao1 ao2 yao vdd vss dom_ao22_x1
+Xnextao clko yao vdd vss vss yao_next vdd vss dom_ao22_x1
+Xloadao1 clko_load yao_next vss vss vss yao_load1 vdd vss dom_ao22_x1
+Xloadao2 clko_load yao_next vss vss vss yao_load2 vdd vss dom_ao22_x1
+Xloadao3 clko_load yao_next vss vss vss yao_load3 vdd vss dom_ao22_x1
+
 .tran 2p 10.5n
 
 * Cycle 2, from the start of the CLK source's rise to the start of its fall. The driver
@@ -61,6 +99,16 @@ Xload43 clk4_load y4_next vss vss vss y4_load3 vdd vss dom_and4_x1
 .meas tran dom_and2_x1_next_y_frac max par('v(y_next)/vdd') from=5n to=9n
 .meas tran dom_and2_x1_dyn_min_frac min par('v(xdut.dyn)/vdd') from=5n to=9n
 .meas tran dom_and2_x1_y_peak_frac max par('v(y)/vdd') from=5n to=9n
+.meas tran dom_and3_x1_next_y_frac max par('v(y3_next)/vdd') from=5n to=9n
+.meas tran dom_and3_x1_dyn_min_frac min par('v(xdut3.dyn)/vdd') from=5n to=9n
+.meas tran dom_and3_x1_y_peak_frac max par('v(y3)/vdd') from=5n to=9n
+.meas tran dom_and3_x1_n1_frac find par('v(xdut3.n1)/vdd') at=6.2n
+.meas tran dom_and3_x1_n2_frac find par('v(xdut3.n2)/vdd') at=6.2n
+.meas tran dom_ao22_x1_next_y_frac max par('v(yao_next)/vdd') from=5n to=9n
+.meas tran dom_ao22_x1_dyn_min_frac min par('v(xdutao.dyn)/vdd') from=5n to=9n
+.meas tran dom_ao22_x1_y_peak_frac max par('v(yao)/vdd') from=5n to=9n
+.meas tran dom_ao22_x1_na_frac find par('v(xdutao.na)/vdd') at=6.2n
+.meas tran dom_ao22_x1_nb_frac find par('v(xdutao.nb)/vdd') at=6.2n
 .meas tran dom_and4_x1_next_y_frac max par('v(y4_next)/vdd') from=5n to=9n
 .meas tran dom_and4_x1_dyn_min_frac min par('v(xdut4.dyn)/vdd') from=5n to=9n
 .meas tran dom_and4_x1_y_peak_frac max par('v(y4)/vdd') from=5n to=9n

@@ -113,7 +113,7 @@ proc driver_of {pin} {
     return {none ""}
 }
 
-set domino {dom_and2_x1 dom_or2_x1 dom_and4_x1 dom_or4_x1}
+set domino {dom_and2_x1 dom_or2_x1 dom_and3_x1 dom_and4_x1 dom_or4_x1 dom_ao22_x1}
 
 # The data pins of a domino gate: its inputs but CLK
 proc data_pins_of {gate} {

@@ -1,6 +1,6 @@
 // Testbench of the block tree on the models of verilog/isdor.v. Each cycle applies a vector while
 // clk is low, then checks the precharged outputs just before clk rises and the evaluated ones just
-// before clk falls. The first 48 vectors are directed, and the rest come from a fixed seed.
+// before clk falls. The first 51 vectors are directed, and the rest come from a fixed seed.
 
 `timescale 1ns/1ps
 
@@ -16,11 +16,11 @@ module tree_tb;
     localparam real PERIOD = 3.0;
     localparam real APPLY = 0.6;
     localparam real SAMPLE = 1.4;
-    localparam integer DIRECTED = 48;
+    localparam integer DIRECTED = 51;
 
     reg clk;
-    reg [35:0] a;
-    wire [8:0] y;
+    reg [38:0] a;
+    wire [9:0] y;
     wire y0_n;
 
     tree dut (
@@ -58,6 +58,9 @@ module tree_tb;
         .a33(a[33]),
         .a34(a[34]),
         .a35(a[35]),
+        .a36(a[36]),
+        .a37(a[37]),
+        .a38(a[38]),
         .y0(y[0]),
         .y1(y[1]),
         .y2(y[2]),
@@ -67,12 +70,13 @@ module tree_tb;
         .y6(y[6]),
         .y7(y[7]),
         .y8(y[8]),
+        .y9(y[9]),
         .y0_n(y0_n)
     );
 
     // y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3] while clk is high, but for the tied inputs:
-    // y6 = a26 & a27 and y7 = a28 & a29 | a31, and the wide gates' y8
-    function [8:0] evaluated(input [35:0] v);
+    // y6 = a26 & a27 and y7 = a28 & a29 | a31, and the wide gates' y8 and y9
+    function [9:0] evaluated(input [38:0] v);
         integer k;
         begin
             for (k = 0; k < 6; k = k + 1)
@@ -80,20 +84,21 @@ module tree_tb;
             evaluated[6] = v[26] & v[27];
             evaluated[7] = v[28] & v[29] | v[31];
             evaluated[8] = v[32] & v[33] & v[34] & v[35] | v[0] & v[1] | v[4] & v[5] | v[8] & v[9];
+            evaluated[9] = v[36] & v[37] & v[38] & v[2] & v[3] | v[6] & v[7] & v[10] & v[11];
         end
     endfunction
 
     // all zeros, all ones, one input alone at one, and one pair of each group at all ones
-    function [35:0] directed(input integer n);
+    function [38:0] directed(input integer n);
         begin
             if (n == 0)
-                directed = 36'h0_0000_0000;
+                directed = 39'h00_0000_0000;
             else if (n == 1)
-                directed = 36'hf_ffff_ffff;
-            else if (n < 38)
-                directed = 36'h1 << (n - 2);
+                directed = 39'h7f_ffff_ffff;
+            else if (n < 41)
+                directed = 39'h1 << (n - 2);
             else
-                directed = (n % 2 ? 36'h3_3333_3333 : 36'hc_cccc_cccc) & (36'hff << (8 * ((n - 38) / 2)));
+                directed = (n % 2 ? 39'h33_3333_3333 : 39'h4c_cccc_cccc) & (39'hff << (8 * ((n - 41) / 2)));
         end
     endfunction
 
@@ -102,12 +107,12 @@ module tree_tb;
     integer k;
     integer checks;
     integer mismatches;
-    integer ones [0:8];
-    reg [8:0] expected;
+    integer ones [0:9];
+    reg [9:0] expected;
 
-    task compare(input integer vector, input [8:0] want_y, input want_y0_n, input [8*5-1:0] phase);
+    task compare(input integer vector, input [9:0] want_y, input want_y0_n, input [8*5-1:0] phase);
         begin
-            for (k = 0; k < 9; k = k + 1) begin
+            for (k = 0; k < 10; k = k + 1) begin
                 checks = checks + 1;
                 if (y[k] !== want_y[k]) begin
                     mismatches = mismatches + 1;
@@ -126,7 +131,7 @@ module tree_tb;
         seed = SEED;
         checks = 0;
         mismatches = 0;
-        for (k = 0; k < 9; k = k + 1)
+        for (k = 0; k < 10; k = k + 1)
             ones[k] = 0;
         clk = 0;
         a = 0;
@@ -136,13 +141,13 @@ module tree_tb;
             #(APPLY);
             a = n < DIRECTED ? directed(n) : {$random(seed), $random(seed)};
             #(SAMPLE - APPLY);
-            compare(n, 9'h000, 1'b1, "low");
+            compare(n, 10'h000, 1'b1, "low");
             #(PERIOD / 2 - SAMPLE);
 
             // evaluation
             clk = 1;
             expected = evaluated(a);
-            for (k = 0; k < 9; k = k + 1)
+            for (k = 0; k < 10; k = k + 1)
                 ones[k] = ones[k] + expected[k];
             if (n == PLANTED_VECTOR)
                 expected[PLANTED_OUTPUT] = ~expected[PLANTED_OUTPUT];
@@ -152,8 +157,8 @@ module tree_tb;
             clk = 0;
         end
 
-        $display("ones %0d %0d %0d %0d %0d %0d %0d %0d %0d", ones[0], ones[1], ones[2], ones[3],
-            ones[4], ones[5], ones[6], ones[7], ones[8]);
+        $display("ones %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ones[0], ones[1], ones[2], ones[3],
+            ones[4], ones[5], ones[6], ones[7], ones[8], ones[9]);
         $display("vectors %0d checks %0d mismatches %0d", n, checks, mismatches);
         $finish;
     end

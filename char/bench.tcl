@@ -49,7 +49,9 @@ namespace eval bench {
 # A domino cell also gives the logic of its stack, the levels of the other data inputs that let
 # each input alone decide the output (enable), and the input states that keep the output low
 # (idle) or let it evaluate through a path of its own (evaluate), as the sets of inputs that are
-# high.
+# high. Where a side input can be high without deciding the output, it is high, because it hangs
+# another branch's inner node on dyn: that is the slowest side state, which the sign-off arcs
+# check looks for.
 proc bench::cells {} {
     return {
         inv_x1 {kind static input A output Y function "!A"}
@@ -58,6 +60,12 @@ proc bench::cells {} {
             enable {A {B 1} B {A 1}} idle {{} {B} {A}} evaluate {{A B}}}
         dom_or2_x1 {kind domino clock CLK data {A B} output Y function "CLK & (A | B)" logic "A | B"
             enable {A {B 0} B {A 0}} idle {{}} evaluate {{A} {B}}}
+        dom_and3_x1 {kind domino clock CLK data {A B C} output Y function "CLK & A & B & C" logic "A & B & C"
+            enable {A {B 1 C 1} B {A 1 C 1} C {A 1 B 1}} idle {{} {B C} {A B}} evaluate {{A B C}}}
+        dom_ao22_x1 {kind domino clock CLK data {A1 A2 B1 B2} output Y function "CLK & (A1 & A2 | B1 & B2)"
+            logic "A1 & A2 | B1 & B2"
+            enable {A1 {A2 1 B1 1 B2 0} A2 {A1 1 B1 1 B2 0} B1 {B2 1 A1 1 A2 0} B2 {B1 1 A1 1 A2 0}}
+            idle {{} {A2 B2} {A1 B1}} evaluate {{A1 A2 B1} {B1 B2 A1}}}
         dom_and4_x1 {kind domino clock CLK data {A B C D} output Y function "CLK & A & B & C & D"
             logic "A & B & C & D" enable {A {B 1 C 1 D 1} B {A 1 C 1 D 1} C {A 1 B 1 D 1} D {A 1 B 1 C 1}}
             idle {{} {B C D} {A B C}} evaluate {{A B C D}}}

@@ -246,15 +246,15 @@ test timing-met {the block meets setup and hold at tt and ss under block/block.s
     }
 } -result {{setup tt met} {hold tt met} {setup ss met} {hold ss met}}
 
-# Level 2 sees block inputs only through the rising A to Y arc of level 1. Of the 34 data pins of
-# level 1 (15 dom_and2_x1 and one dom_and4_x1), one is tied high, and of the 20 of level 2 (8
-# dom_or2_x1 and one dom_or4_x1), one is tied low.
+# Level 2 sees block inputs only through the rising A to Y arc of level 1. Of the 37 data pins of
+# level 1 (15 dom_and2_x1, a dom_and3_x1 and a dom_and4_x1), one is tied high, and of the 24 of
+# level 2 (8 dom_or2_x1, a dom_or4_x1 and a dom_ao22_x1), one is tied low.
 test timing-arcs {every constraint arc of the domino gates is timed on level 1 from the inputs and on level 2 from level 1} -body {
     set report [read_report [run_sta [file join $run_folder timing.rpt] {}]]
     lmap row [dict get $report arcs] {
         list [dict get $row arc] [dict get $row level] [dict get $row from] [dict get $row pins]
     }
-} -result {{setup_rising 1 inputs 33} {hold_rising 1 inputs 33} {setup_falling 1 inputs 33} {hold_falling 1 inputs 33} {setup_rising 2 level-1 19} {hold_rising 2 level-1 19} {setup_falling 2 level-1 19} {hold_falling 2 level-1 19} {setup_falling 2 inputs 19} {hold_falling 2 inputs 19}}
+} -result {{setup_rising 1 inputs 36} {hold_rising 1 inputs 36} {setup_falling 1 inputs 36} {hold_falling 1 inputs 36} {setup_rising 2 level-1 23} {hold_rising 2 level-1 23} {setup_falling 2 level-1 23} {hold_falling 2 level-1 23} {setup_falling 2 inputs 23} {hold_falling 2 inputs 23}}
 
 test timing-early-input {an input that rises before its launching falling edge fails hold_falling at tt and ss} -body {
     set report [read_report [run_sta [file join $run_folder early_input.rpt] \
@@ -357,7 +357,7 @@ proc simulate {netlist {parameters {}}} {
     foreach line [split $output \n] {
         if {[regexp {^mismatch vector \d+ (low|high) \S+ = [01xz], expected [01]$} $line]} {
             lappend mismatches $line
-        } elseif {[regexp {^ones((?: \d+){9})$} $line -> counts]} {
+        } elseif {[regexp {^ones((?: \d+){10})$} $line -> counts]} {
             set ones [string trim $counts]
         } elseif {[regexp {^vectors (\d+) checks (\d+) mismatches (\d+)$} $line -> vectors checks wrong]} {
             set totals [list $vectors $checks $wrong]
@@ -395,7 +395,7 @@ test sim-tree {block/tree.v computes y and y0_n for every vector, with each outp
     set result [simulate $tree]
     set seen [lmap count [dict get $result ones] {expr {$count > 0 && $count < [dict get $result vectors]}}]
     list [dict get $result vectors] [dict get $result checks] [dict get $result mismatches] $seen
-} -result {200 4000 {} {1 1 1 1 1 1 1 1 1}}
+} -result {200 4400 {} {1 1 1 1 1 1 1 1 1 1}}
 
 test sim-planted {a wrong expectation planted by the test is reported as the one mismatch} -body {
     dict get [simulate $tree {PLANTED_VECTOR 5 PLANTED_OUTPUT 3}] mismatches

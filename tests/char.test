@@ -116,8 +116,8 @@ test netlist-ports {a port that the cell does not have is an error} -body {
 } -returnCodes error -match glob -result {the netlist of inv_x1 has ports A B Y VDD VSS, and the characteriser expects *}
 
 test cell-unknown {a cell that the characteriser does not know is an error} -body {
-    bench::cell dom_and3_x1
-} -returnCodes error -result {the characteriser does not know the cell dom_and3_x1}
+    bench::cell nocell_x1
+} -returnCodes error -result {the characteriser does not know the cell nocell_x1}
 
 # ---------------------------------------------------------------- driver waveforms
 
@@ -551,23 +551,23 @@ test data-settle-short {the shortened A runs give the delays and slews within 0.
     list $misses [format %.1f [lindex $lengths end-1]] [format %.1f [lindex $lengths end]]
 } -result {{} 56.3 91.3}
 
-# The output's measure of a constraint run of dom_and2_x1 at tt, at the shortest slews, 5 ps to
+# The output's measure of a constraint run of a domino gate (dom_and2_x1 unless named) at tt, at the shortest slews, 5 ps to
 # the passing side of the table's value and 5 ps to the failing side: the peak of Y, or its level
 # at the end, in shares of VDD
-proc race_sides {kind pin} {
+proc race_sides {kind pin {cell dom_and2_x1}} {
     global corners typical_lib root run_folder
-    extracted dom_and2_x1
+    extracted $cell
     set corner [spec::corner $corners tt]
     set vdd [dict get $corner vdd]
-    set description [bench::cell dom_and2_x1]
-    set netlist [char::netlist_path dom_and2_x1]
+    set description [bench::cell $cell]
+    set netlist [char::netlist_path $cell]
     set drivers [committed_drivers $corner]
     set grid [spec::grid $typical_lib]
     set slew [lindex [dict get $grid constraint_slews] 0]
-    set value [lindex [constraint_table [file join $root lib [spec::lib_name $corner]] dom_and2_x1 $pin $kind] 0 0]
+    set value [lindex [constraint_table [file join $root lib [spec::lib_name $corner]] $cell $pin $kind] 0 0]
     set constraint [bench::constraint_plan $kind $description $pin $slew $slew [lindex [dict get $grid loads] 0] $drivers $vdd]
     set shifted [dict get $constraint shifted]
-    set lines [bench::deck_start dom_and2_x1 $corner $netlist [spec::netlist $netlist dom_and2_x1] $description]
+    set lines [bench::deck_start $cell $corner $netlist [spec::netlist $netlist $cell] $description]
     dict for {name points} [dict get $constraint sources] {
         if {$name ne $shifted} {
             lappend lines [spice::alter_pwl v[string tolower $name] $points]
@@ -584,7 +584,7 @@ proc race_sides {kind pin} {
             [spice::tran [expr {([dict get $constraint end] + 0.05) * 1e-9}]] \
             "meas tran ${side}_peak max v(y) from=$from to=$end" "meas tran ${side}_end find v(y) at=$end" "destroy all"
     }
-    set folder [spice::session [file join $run_folder $kind] [bench::deck_end $lines]]
+    set folder [spice::session [file join $run_folder ${cell}_$kind] [bench::deck_end $lines]]
     set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
     set measure [expr {$kind eq "hold_rising" ? "end" : "peak"}]
     return [lmap side {passing failing} {expr {[spice::value $values ${side}_$measure] / $vdd}}]
@@ -605,5 +605,19 @@ test hold-falling-pulse {A rising 5 ps later than its hold against CLK falling l
     lassign [race_sides hold_falling A] passing failing
     list [expr {$passing <= 0.1}] [expr {$failing > 0.1}]
 } -result {1 1}
+
+# The same two constraints of the input next to dyn of every other domino gate, whose falling
+# constraints the sign-off command does not simulate again either
+foreach {cell pin} {dom_or2_x1 A dom_and3_x1 A dom_and4_x1 A dom_or4_x1 A dom_ao22_x1 A1} {
+    test setup-falling-pulse-$cell "5 ps more than the setup of rising $pin of $cell against CLK falling gives a full Y pulse, and 5 ps less no full pulse" -body {
+        lassign [race_sides setup_falling $pin $cell] passing failing
+        list [expr {$passing >= 0.9}] [expr {$failing < 0.9}]
+    } -result {1 1}
+
+    test hold-falling-pulse-$cell "$pin of $cell rising 5 ps later than its hold against CLK falling leaves Y low, 5 ps earlier it does not" -body {
+        lassign [race_sides hold_falling $pin $cell] passing failing
+        list [expr {$passing <= 0.1}] [expr {$failing > 0.1}]
+    } -result {1 1}
+}
 
 cleanupTests

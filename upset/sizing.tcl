@@ -15,6 +15,7 @@ namespace eval sizing {
     variable gates {
         dom_and2_x1 {kit sg13g2_and2_1 inputs 2 side vdrv}
         dom_or2_x1 {kit sg13g2_or2_1 inputs 2 side 0}
+        dom_and3_x1 {kit sg13g2_and3_1 inputs 3 side vdrv}
         dom_and4_x1 {kit sg13g2_and4_1 inputs 4 side vdrv}
         dom_or4_x1 {kit sg13g2_or4_1 inputs 4 side 0}
     }
@@ -44,6 +45,11 @@ namespace eval sizing {
         n070_pre100 {out_n 0.70 pre 1.00}
         n069_pre102 {out_n 0.69 pre 1.02}
         n070_pre104 {out_n 0.70 pre 1.04}
+    }
+    dict set tried dom_and3_x1 {
+        drawn {}
+        n064 {out_n 0.64}
+        pre096 {pre 0.96}
     }
     dict set tried dom_and4_x1 {
         drawn {}

@@ -55,7 +55,9 @@ namespace eval upset {
     variable gates {
         dom_and2_x1 {next A series {B} parallel {}}
         dom_or2_x1 {next A series {} parallel {B}}
+        dom_and3_x1 {next A series {B C} parallel {}}
         dom_and4_x1 {next A series {B C D} parallel {}}
+        dom_ao22_x1 {next A1 series {A2} parallel {B1 B2}}
         dom_or4_x1 {next A series {} parallel {B C D}}
     }
     variable reference sg13g2_inv_1

@@ -45,6 +45,36 @@ endmodule
 `endcelldefine
 
 `celldefine
+module dom_and3_x1 (CLK, A, B, C, Y);
+    input CLK;
+    input A;
+    input B;
+    input C;
+    output Y;
+
+    reg IQ;
+    always @* if (CLK) IQ = A & B & C;
+    wire IQN = ~IQ;
+    assign Y = CLK & IQ;
+
+    // delays at 1 fF
+    specify
+        (posedge CLK => (Y : 1'b1)) = 0.107126;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0729182;  // falling_edge cell_fall
+        (A +=> Y) = 0.0874986;  // cell_rise only
+        (B +=> Y) = 0.0955411;  // cell_rise only
+        (C +=> Y) = 0.100317;  // cell_rise only
+        $setuphold(posedge CLK, negedge A, -0.0747744, 0.110113);
+        $setuphold(negedge CLK, posedge A, 0.084613, -0.0499329);
+        $setuphold(posedge CLK, negedge B, -0.0701563, 0.105363);
+        $setuphold(negedge CLK, posedge B, 0.092613, -0.0581114);
+        $setuphold(posedge CLK, negedge C, -0.0654617, 0.099363);
+        $setuphold(negedge CLK, posedge C, 0.0975398, -0.0628558);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module dom_and4_x1 (CLK, A, B, C, D, Y);
     input CLK;
     input A;
@@ -74,6 +104,40 @@ module dom_and4_x1 (CLK, A, B, C, D, Y);
         $setuphold(negedge CLK, posedge C, 0.111415, -0.0740641);
         $setuphold(posedge CLK, negedge D, -0.071919, 0.107596);
         $setuphold(negedge CLK, posedge D, 0.117362, -0.0796966);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module dom_ao22_x1 (CLK, A1, A2, B1, B2, Y);
+    input CLK;
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+
+    reg IQ;
+    always @* if (CLK) IQ = (A1 & A2) | (B1 & B2);
+    wire IQN = ~IQ;
+    assign Y = CLK & IQ;
+
+    // delays at 1 fF
+    specify
+        (posedge CLK => (Y : 1'b1)) = 0.0949315;  // rising_edge cell_rise
+        (negedge CLK => (Y : 1'b0)) = 0.0794475;  // falling_edge cell_fall
+        (A1 +=> Y) = 0.0790497;  // cell_rise only
+        (A2 +=> Y) = 0.0858582;  // cell_rise only
+        (B1 +=> Y) = 0.0790494;  // cell_rise only
+        (B2 +=> Y) = 0.0848944;  // cell_rise only
+        $setuphold(posedge CLK, negedge A1, -0.0655179, 0.0959403);
+        $setuphold(negedge CLK, posedge A1, 0.0764403, -0.0445111);
+        $setuphold(posedge CLK, negedge A2, -0.059455, 0.0891903);
+        $setuphold(negedge CLK, posedge A2, 0.0832848, -0.0515076);
+        $setuphold(posedge CLK, negedge B1, -0.0655396, 0.0961903);
+        $setuphold(negedge CLK, posedge B1, 0.0764315, -0.0445215);
+        $setuphold(posedge CLK, negedge B2, -0.0603983, 0.0909403);
+        $setuphold(negedge CLK, posedge B2, 0.0823581, -0.0505315);
     endspecify
 endmodule
 `endcelldefine

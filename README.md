@@ -31,13 +31,15 @@ The tap cell holds the only well ties of the row. Its n-tap sits in a cut of its
 | `fill1` | rails and wells | 1 | 1.613 | `sg13g2_fill_1` | 1.814 |
 | `dom_and2_x1` | Y = CLK & A & B, footed domino | 8 | 12.902 | `sg13g2_and2_1` | 9.072 |
 | `dom_or2_x1` | Y = CLK & (A \| B), footed domino | 8 | 12.902 | `sg13g2_or2_1` | 9.072 |
+| `dom_and3_x1` | Y = CLK & A & B & C, footed domino | 8 | 12.902 | `sg13g2_and3_1` | 12.701 |
 | `dom_and4_x1` | Y = CLK & A & B & C & D, footed domino | 9 | 14.515 | `sg13g2_and4_1` | 14.515 |
 | `dom_or4_x1` | Y = CLK & (A \| B \| C \| D), footed domino | 9 | 14.515 | `sg13g2_or4_1` | 14.515 |
+| `dom_ao22_x1` | Y = CLK & (A1 & A2 \| B1 & B2), footed domino | 9 | 14.515 | `sg13g2_a22oi_1` and `sg13g2_inv_1` | 16.330 |
 | `tiehi` | Y = 1 through a PMOS, its gate held low by an NMOS diode | 3 | 4.838 | `sg13g2_tiehi` | 7.258 |
 | `tielo` | Y = 0 through an NMOS, its gate held high by a PMOS diode | 3 | 4.838 | `sg13g2_tielo` | 7.258 |
 | `fill2` | rails and wells | 2 | 3.226 | `sg13g2_fill_2` | 3.629 |
 
-Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. `dom_and3_x1`, `dom_ao22_x1` and the cells of phase 2 are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures. Every table of figures by corner on a page names, in its Source column, the bench figure that each row prints, and `tests/pages.test` holds each one to the logs of the `signoff run` that `make test` has just made, within half its last printed digit, so a page that goes stale fails the tests. The pages copy no Liberty entries, and figures of earlier layouts name the commit of their run.
+Areas are the `area_um2` figures of `signoff run signoff/isdor.toml`, and the kit areas are width times 3.78 um from the kit's LEF. The cells of phase 2 are not drawn yet. They stand in `signoff/pending` with every other item that is not met. A domino cell has a page under `doc/cells/` with its devices, sizing and measured figures. Every table of figures by corner on a page names, in its Source column, the bench figure that each row prints, and `tests/pages.test` holds each one to the logs of the `signoff run` that `make test` has just made, within half its last printed digit, so a page that goes stale fails the tests. The pages copy no Liberty entries, and figures of earlier layouts name the commit of their run.
 
 Every row begins and ends with `fill1`. The sign-off configuration names it as the library's end cap (`endcap = "fill1"`), and with that key the abutment check of `signoff run` closes the rows it assembles with `fill1` (its 12 rows grow from 19.2 to 23.52 um), as the rows of a block are closed. Without it, a row that begins with a logic cell breaks NW.c and pSD.b at its end, because diffusion may sit 0.105 um from a cell's side and the NWell stops at the side.
 
@@ -112,7 +114,7 @@ The kit's other Liberty files are for a 1.5 V supply (typical at 1.50 V, slow at
 
 ## Routed block
 
-`block/tree.v` is a two-level AND-OR tree, y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], with 15 `dom_and2_x1` fed from the block's inputs and 8 `dom_or2_x1` on their outputs, a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. Two inputs are tied off so that the tie cells are used: `tielo` holds the second input of `y6`'s `dom_or2_x1` low (y6 = a26 & a27), and `tiehi` holds the second input of one level-1 gate high (y7 = a28 & a29 | a31), so the tree has no inputs `a24`, `a25` and `a30`. A ninth output uses the wide gates: y8 = a32 & a33 & a34 & a35 | a0 & a1 | a4 & a5 | a8 & a9, from a `dom_and4_x1` on level 1 and a `dom_or4_x1` on level 2 that shares three level-1 outputs with `y0`, `y1` and `y2`. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill2` and `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
+`block/tree.v` is a two-level AND-OR tree, y[k] = a[4k] & a[4k+1] | a[4k+2] & a[4k+3], with 15 `dom_and2_x1` fed from the block's inputs and 8 `dom_or2_x1` on their outputs, a small `buf_x2` clock tree, a `buf_x2` on every output and one `inv_x1` behind `y0`'s buffer on the inverted port `y0_n`, so that no inverter sits between two domino gates. Two inputs are tied off so that the tie cells are used: `tielo` holds the second input of `y6`'s `dom_or2_x1` low (y6 = a26 & a27), and `tiehi` holds the second input of one level-1 gate high (y7 = a28 & a29 | a31), so the tree has no inputs `a24`, `a25` and `a30`. A ninth output uses the wide gates: y8 = a32 & a33 & a34 & a35 | a0 & a1 | a4 & a5 | a8 & a9, from a `dom_and4_x1` on level 1 and a `dom_or4_x1` on level 2 that shares three level-1 outputs with `y0`, `y1` and `y2`. A tenth, y9 = a36 & a37 & a38 & a2 & a3 | a6 & a7 & a10 & a11, comes from a `dom_and3_x1` on level 1 and a `dom_ao22_x1` on level 2. `make block` places and routes it with `block/pnr.tcl`, a direct OpenROAD script that reads every row number from `tech/template.tcl`, closes each row with `fill1`, places `tap` every 20 um in a checkerboard and fills the gaps with `fill2` and `fill1`. It reads the typical Liberty and `block/block.sdc`, so that global placement and global routing are driven by timing, and every instance is marked don't-touch, because the resizer that timing-driven placement runs would otherwise remove an output buffer. The place and route log holds no warning about our views (the kit's technology LEF still draws `DRT-0349` warnings). `block/merge.py` merges the routed DEF with our cells' GDS, and `signoff run` judges the result in its `routed` check.
 
 `block/block.sdc` launches the block's inputs from the falling clock edge, so the setup of each input is checked against the next rising edge and its hold against the falling edge that launched it. `make block-timing` times the routed netlist with its extracted parasitics in OpenSTA at tt and ss with `block/sta.tcl`, and `block/timing.rpt` is the committed report, which `tests/block.test` holds to a fresh run. The same test shows that an input launched too early, one that falls too late and a cut high phase each fail on a constraint arc of a domino gate, and it runs `block/tree_tb.v`, a logic simulation of the tree with `verilog/isdor.v` in Icarus Verilog against the tree's function.
 
