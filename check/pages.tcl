@@ -97,12 +97,12 @@ proc pages::check {path folder} {
         }
         set columns {}
         set variants {}
-        foreach title [lrange $header 0 end-1] column [lrange $header 0 end-1] {
-            if {[regexp {^(\w+)(?:,\s*(.+))?$} $title -> corner variant] && $corner in $corners} {
+        for {set index 0} {$index < [llength $header] - 1} {incr index} {
+            if {[regexp {^(\w+)(?:,\s*(.+))?$} [lindex $header $index] -> corner variant] && $corner in $corners} {
                 if {$variant ni $variants} {
                     lappend variants $variant
                 }
-                lappend columns [list [lsearch -exact $header $title] $corner [lsearch -exact $variants $variant]]
+                lappend columns [list $index $corner [lsearch -exact $variants $variant]]
             }
         }
         if {![llength $columns]} {
