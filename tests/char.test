@@ -39,13 +39,17 @@ proc committed_drivers {corner} {
     return [waveform::from_liberty [file join $::root lib [spec::lib_name $corner]]]
 }
 
-# One constraint table of a pin of a cell in a Liberty file, as rows of numbers
-proc constraint_table {path cell pin kind} {
+# One table of a pin of a cell in a Liberty file, as rows of numbers: the first of a timing group
+# of the given type, or the named table of the group related to the given pin
+proc arc_table {path cell pin type {related ""} {table ""}} {
     set text [kit_reference::read_liberty $path]
     set body [kit_reference::one_group $text cell $cell "Liberty $path"]
     set body [kit_reference::one_group $body pin $pin "Liberty $path cell $cell"]
+    set values_pattern [format {\m%s\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(([^)]*)\)} [expr {$table eq "" ? "\\w+" : $table}]]
     foreach timing [kit_reference::groups $body timing "" "Liberty $path pin $pin"] {
-        if {[regexp "timing_type\\s*:\\s*$kind\\s*;" $timing] && [regexp {values\s*\(([^)]*)\)} $timing -> content]} {
+        if {[regexp [format {timing_type\s*:\s*%s\s*;} $type] $timing]
+                && ($related eq "" || [regexp [format {related_pin\s*:\s*"%s"} $related] $timing])
+                && [regexp $values_pattern $timing -> content]} {
             set rows {}
             foreach {-> row} [regexp -all -inline {"([^"]*)"} $content] {
                 lappend rows [lmap word [split $row ,] {expr {double([string trim $word])}}]
@@ -53,7 +57,7 @@ proc constraint_table {path cell pin kind} {
             return $rows
         }
     }
-    error "Liberty $path: pin $pin of $cell has no $kind table"
+    error "Liberty $path: pin $pin of $cell has no [string trim "$table $type"] table[expr {$related eq "" ? "" : " from $related"}]"
 }
 
 # ---------------------------------------------------------------- corners, grid and netlists
@@ -415,18 +419,7 @@ test run-error-on-stderr {an error that ngspice prints on standard error fails t
 
 # The first entry of a table of an arc in a Liberty file, at the shortest slew and lightest load
 proc first_entry {path cell pin related type table} {
-    set text [kit_reference::read_liberty $path]
-    set body [kit_reference::one_group $text cell $cell "Liberty $path"]
-    set body [kit_reference::one_group $body pin $pin "Liberty $path cell $cell"]
-    foreach timing [kit_reference::groups $body timing "" "Liberty $path pin $pin"] {
-        set related_pattern [format {related_pin\s*:\s*"%s"} $related]
-        set type_pattern [format {timing_type\s*:\s*%s\s*;} $type]
-        set table_pattern [format {\m%s\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(\s*"([^,"]*)} $table]
-        if {[regexp $related_pattern $timing] && [regexp $type_pattern $timing] && [regexp $table_pattern $timing -> first]} {
-            return [expr {double([string trim $first])}]
-        }
-    }
-    error "Liberty $path: $cell has no $table from $related to $pin ($type)"
+    return [lindex [arc_table $path $cell $pin $type $related $table] 0 0]
 }
 
 test step-check-inside {a table 0.49 ps above or below the 1 ps run passes} -body {
@@ -564,7 +557,7 @@ proc race_sides {kind pin {cell dom_and2_x1}} {
     set drivers [committed_drivers $corner]
     set grid [spec::grid $typical_lib]
     set slew [lindex [dict get $grid constraint_slews] 0]
-    set value [lindex [constraint_table [file join $root lib [spec::lib_name $corner]] $cell $pin $kind] 0 0]
+    set value [lindex [arc_table [file join $root lib [spec::lib_name $corner]] $cell $pin $kind] 0 0]
     set constraint [bench::constraint_plan $kind $description $pin $slew $slew [lindex [dict get $grid loads] 0] $drivers $vdd]
     set shifted [dict get $constraint shifted]
     set lines [bench::deck_start $cell $corner $netlist [spec::netlist $netlist $cell] $description]
