@@ -59,7 +59,7 @@ The sign-off configuration holds four benches of our own, which run at tt and ss
 
 | Bench | Deck | What it measures |
 |---|---|---|
-| `kit` | `benches/kit.sp` | each cell against its nearest `sg13g2_stdcell` cell in an FO4 stage, delay and energy, and the clock energy of the domino cells |
+| `kit` | `benches/kit.sp` | each cell against its nearest `sg13g2_stdcell` cell in an FO4 stage, delay and energy, and the clock energy of the domino cells; each stage is driven through two `sg13g2_inv_1` in series, the same for both cells |
 | `sharing` | `benches/sharing.sp` | charge sharing of each series domino gate, as the rise of a following gate's output |
 | `keeper` | `benches/keeper.sp` | the evaluate delay of `dom_and2_x1` against its keeper with the slowest input edge of the table |
 | `upset` | `upset/study.tcl` (a command) | the critical charge of `dyn`, `Y` and `kg` of each domino cell, against the output of `sg13g2_inv_1` |

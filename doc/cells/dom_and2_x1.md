@@ -80,7 +80,7 @@ The figures below come from the `kit` and `sharing` benches of `signoff run sign
 | Next gate's `Y` in the sharing event, share of supply (limit 0.1) | 0.0021 | 0.0023 | `sharing.dom_and2_x1_next_y_frac` |
 | Lowest `dyn` in the sharing event, share of supply | 0.998 | 0.998 | `sharing.dom_and2_x1_dyn_min_frac` |
 
-The clock energy is the cell's own supply energy over an idle cycle plus the supply voltage times the charge into `CLK` on its rising edge. The `run-clock-energy` test holds it to the `CLK` pin capacitance times the supply voltage squared, where the capacitance comes from a slow ramp on the extracted netlist. The evaluate delay meets the locked limit at both corners, narrowly at ss, and misses the 0.85 aim, which the resize gave up for the critical charges of `Y` and `dyn` in precharge: before it the ratio was 0.897 and 0.901 (sign-off run of commit d09a411). Its energy per output cycle is well above the kit cell's, because every evaluation discharges `dyn` and every precharge charges it again through the wider precharge device, on top of the output stage.
+The clock energy is the cell's own supply energy over an idle cycle plus the supply voltage times the charge into `CLK` on its rising edge. The `run-clock-energy` test holds it to the `CLK` pin capacitance times the supply voltage squared, where the capacitance comes from a slow ramp on the extracted netlist. The evaluate delay meets the locked limit at both corners, narrowly at ss, with the bench's driver of two `sg13g2_inv_1` in series; with a stronger kit inverter driving both cells, the kit cell is the faster. It misses the 0.85 aim, which the resize gave up for the critical charges of `Y` and `dyn` in precharge: before it the ratio was 0.897 and 0.901 (sign-off run of commit d09a411). Its energy per output cycle is well above the kit cell's, because every evaluation discharges `dyn` and every precharge charges it again through the wider precharge device, on top of the output stage.
 
 Charge sharing is small. The sharing event (see `benches/sharing.sp`) moves `dyn` by a few millivolts, because `n1` is a 0.18 um strip of diffusion between `Xa` and `Xb`, and the figure is set by the `CLK` edge coupling into the next gate's output rather than by the sharing itself.
 
@@ -132,7 +132,7 @@ The least distances between the drain diffusions of the three nodes come from th
 
 ## Liberty
 
-Liberty describes the cell as a latch that is open while `CLK` is high, with the discharged state of `dyn` as its stored value `IQ` and `Y = CLK & IQ`. `Y` therefore falls at precharge, and a data input that falls while `CLK` is high changes nothing, as the discharged `dyn` cannot follow it. This is the behaviour that the sign-off configuration's `precharge = "!CLK"` stands for, and it is what lets the sign-off command simulate the constraints of the rising edge again. With a plain `function : "CLK & A & B"` the command finds no race at all, because the function then gives the same `Y` whatever order two edges come in.
+Liberty describes the cell as a latch that is open while `CLK` is high, with the discharged state of `dyn` as its stored value `IQ` and `Y = CLK & IQ`. `Y` therefore falls at precharge. A data input that falls while `CLK` is high, after the hold, leaves the circuit's `Y` high, as the discharged `dyn` cannot follow it, but the latch of the Liberty and Verilog models follows it and drops `Y`, and no timing check flags it. This is one reason why inputs must be monotonic while `CLK` is high. This is the behaviour that the sign-off configuration's `precharge = "!CLK"` stands for, and it is what lets the sign-off command simulate the constraints of the rising edge again. With a plain `function : "CLK & A & B"` the command finds no race at all, because the function then gives the same `Y` whatever order two edges come in.
 
 | Pin | Group | Timing type | Tables |
 |---|---|---|---|
