@@ -1,0 +1,107 @@
+package require tcltest
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches clocked.tcl]
+source [file join $root check kit_reference.tcl]
+set cases [file join $root tests cases clocked]
+set run_folder [file join $root build tests clocked]
+set corners [spec::corners [file join $root signoff isdor.limits.toml]]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# The first setup_rising entry of A of dom_and4_x1, read by the regular-expression reader of
+# the kit comparison rather than by the bench's own
+proc first_setup {path} {
+    set text [kit_reference::read_liberty $path]
+    set body [kit_reference::one_group $text cell dom_and4_x1 "Liberty $path"]
+    set body [kit_reference::one_group $body pin A "Liberty $path cell dom_and4_x1"]
+    foreach timing [kit_reference::groups $body timing "" "Liberty $path pin A"] {
+        if {[regexp {timing_type\s*:\s*setup_rising\s*;} $timing]
+                && [regexp {fall_constraint\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(\s*"([^,"]*)} $timing -> value]} {
+            return [expr {double([string trim $value])}]
+        }
+    }
+    error "Liberty $path: no setup_rising table of A"
+}
+
+# ---------------------------------------------------------------- Liberty
+
+test entry-case {the first entry and the first slews of the case table, in ns} -body {
+    clocked::setup_entry [case setup.lib] dom_and4_x1 A CLK
+} -result {-0.0841 0.0186 0.0186}
+
+test entry-picoseconds {a table in ps is read in ns} -body {
+    lmap value [clocked::setup_entry [case setup_ps.lib] dom_and4_x1 A CLK] {format %.6g $value}
+} -result {-0.0841 0.0186 0.0186}
+
+foreach corner_name {tt ss} {
+    test entry-committed-$corner_name "the committed $corner_name Liberty gives the first entry that a second reader finds" -body {
+        set path [file join $root lib [spec::lib_name [spec::corner $corners $corner_name]]]
+        lassign [clocked::setup_entry $path dom_and4_x1 A CLK] value data_slew clock_slew
+        list [expr {abs($value - [first_setup $path]) < 1e-9}] $data_slew $clock_slew
+    } -result {1 0.0186 0.0186}
+}
+
+test entry-missing {a missing Liberty is an error} -body {
+    clocked::setup_entry [case none.lib] dom_and4_x1 A CLK
+} -returnCodes error -match glob -result {Liberty */none.lib is missing}
+
+test entry-garbled {a table entry that is not a number is an error naming it} -body {
+    clocked::setup_entry [case garbled.lib] dom_and4_x1 A CLK
+} -returnCodes error -match glob -result {*values is not a number: "0.0x12"}
+
+test entry-no-setup {a pin without a setup_rising table is an error} -body {
+    clocked::setup_entry [case no_setup.lib] dom_and4_x1 A CLK
+} -returnCodes error -match glob -result {*0 setup_rising groups from CLK, not one}
+
+test entry-no-cell {a Liberty without the cell is an error} -body {
+    clocked::setup_entry [case setup.lib] dom_and3_x1 A CLK
+} -returnCodes error -match glob -result {*0 groups cell (dom_and3_x1), not one}
+
+# ---------------------------------------------------------------- run
+
+test settings-missing {the bench outside a sign-off run is an error} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {clocked::main} message]
+    array set ::env $saved
+    list $code $message
+} -match glob -result {1 {SIGNOFF_CORNER is not set*}}
+
+test conditions-none {a log without the analysis temperature is an error} -body {
+    clocked::conditions "" {}
+} -returnCodes error -result {ngspice printed the analysis temperature 0 times, not once}
+
+test conditions-read {the analysis temperature and the supply come from the log} -body {
+    clocked::conditions "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nsupply = 1.08" [spice::values "supply = 1.08"]
+} -result {125.0 1.08}
+
+# The sources of a deck at an offset of -0.05 ns: A rises at 0.5 ns and falls at 2.55 ns, CLK
+# rises at 2.5 ns, B, C and D stay high, each edge's 50 % crossing where it is asked for
+test deck-edges {A rises 2 ns before CLK and falls at the table's offset after it} -body {
+    set drivers [waveform::from_liberty [file join $root lib isdor_tt_1p20V_25C.lib]]
+    set text [clocked::deck header.spice cells.spice {A B C D CLK VDD VSS Y} 1.2 -0.05 0.0186 0.0186 $drivers]
+    set found {}
+    foreach name {Va Vclk Vb} {
+        regexp -line "^$name \\S+ 0 pwl\\((.*)\\)\$" $text -> points
+        set crossings {}
+        set last ""
+        foreach {time volts} $points {
+            if {$last ne "" && ($volts < 0.6) != ([lindex $last 1] < 0.6)} {
+                lassign $last t0 v0
+                lappend crossings [format %.4f [expr {($t0 + (0.6 - $v0) * ($time - $t0) / ($volts - $v0)) * 1e9}]]
+            }
+            set last [list $time $volts]
+        }
+        lappend found $name $crossings
+    }
+    set found
+} -result {Va {0.5000 2.5500} Vclk 2.5000 Vb {}}
+
+cleanupTests

@@ -55,13 +55,14 @@ The sign-off command only checks that each delay lies within its table. `check/v
 
 ## Benches
 
-The sign-off configuration holds four benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit`, `sharing` and `upset`, whose figures the locked specification bounds. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
+The sign-off configuration holds five benches of our own, which run at tt and ss on the netlists that `signoff extract` writes. `signoff run` runs `kit`, `sharing` and `upset`, whose figures the locked specification bounds, and `clocked`, whose row stands in the sign-off configuration itself. `keeper` bounds nothing, so it runs only by `signoff sim signoff/isdor.toml keeper`, and it gives the figures behind the keeper sizing.
 
 | Bench | Deck | What it measures |
 |---|---|---|
 | `kit` | `benches/kit.sp` | each cell against its nearest `sg13g2_stdcell` cell in an FO4 stage, delay and energy, and the clock energy of the domino cells; each stage is driven through two `sg13g2_inv_1` in series, the same for both cells |
 | `sharing` | `benches/sharing.sp` | charge sharing of each series domino gate, as the rise of a following gate's output |
 | `keeper` | `benches/keeper.sp` | the evaluate delay of `dom_and2_x1` against its keeper with the slowest input edge of the table |
+| `clocked` | `benches/clocked.tcl` (a command) | `Y` of `dom_and4_x1` with `A` falling at the Liberty's `setup_rising` value at the first slews and 1 fF, after `A` rose 2 ns before `CLK` from a start with `CLK` low |
 | `upset` | `upset/study.tcl` (a command) | the critical charge of `dyn`, `Y` and `kg` of each domino cell, against the output of `sg13g2_inv_1` |
 
 The `kit` bench also runs a reference `sg13g2_inv_1` at one point of the kit's own Liberty, and `tests/kit.test` holds that delay to the kit's typical and slow Liberty within 3 %, and the domino clock energy to the `CLK` pin capacitance times the supply voltage squared. The layout faults of `dom_and2_x1` are patches under `tests/faults/`, which the command plants one at a time.
