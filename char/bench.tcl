@@ -38,6 +38,15 @@ namespace eval bench {
     # margin for an evaluation to finish when a bracket end is placed, ns
     variable evaluation_margin 1.0
 
+    # A setup_rising run opens with a clocked cycle: CLK is high this long with the data input
+    # low, so that the stack's inner nodes discharge, and after CLK falls the data input rises
+    # precharge_time before the first racing edge starts (ns). The inner nodes then hold only
+    # what that precharge gives them, less than the operating point's, and the setup is longer.
+    # A hold_rising run starts from the operating point, the state of a long precharge, whose
+    # higher inner nodes make the hold longer.
+    variable opening_high 0.3
+    variable precharge_time 1.5
+
     # a peak's distance from its rail, as a share of the supply, is taken as at least this in a
     # constraint's margin, whose log it is
     variable margin_floor 0.02
@@ -713,7 +722,9 @@ proc bench::enabled {description pin level} {
 # One constraint run of a data pin against CLK, with the offset x (ns) between the two edges
 # that race: for setup, from the data edge to the clock edge, and for hold, from the clock edge
 # to the data edge. The range ends, low and high (ns), are placed so that one holds a clean
-# evaluation or a clean miss. The cell passes where its output
+# evaluation or a clean miss. A run of the falling edge opens with CLK rising, a setup_rising
+# run with a clocked cycle and the data input rising in its precharge, and a hold_rising run
+# from the operating point with the data input high. The cell passes where its output
 #   setup_rising   (data falls, then CLK rises)      stays within 10 % of 0;
 #   hold_rising    (CLK rises, then data falls)      ends within 10 % of VDD;
 #   setup_falling  (data rises, then CLK falls)      reaches 90 % of VDD, a full pulse;
@@ -723,6 +734,8 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     variable near_rail
     variable constraint_settle
     variable evaluation_margin
+    variable opening_high
+    variable precharge_time
     set clock [dict get $description clock]
     set output [string tolower [dict get $description output]]
     set rising [string match *_rising $kind]
@@ -733,13 +746,26 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     lassign [waveform::extent $clock_row $clock_slew] clock_duration clock_lead
 
     set start 0.1
-    set levels [enabled $description $pin [expr {!$data_rises}]]
-    set opening {}
-    if {!$rising} {
-        set quick_row [row $drivers 1 $quick_slew]
-        lassign [waveform::extent $quick_row $quick_slew] quick_duration quick_lead
-        set opening [list [expr {$start + $quick_lead}] $quick_row $quick_slew]
-        set start [expr {$start + $quick_duration + $evaluation_margin}]
+    set levels [enabled $description $pin [expr {$kind eq "hold_rising"}]]
+    set quick_rise [row $drivers 1 $quick_slew]
+    set quick_fall [row $drivers 0 $quick_slew]
+    lassign [waveform::extent $quick_rise $quick_slew] rise_duration rise_lead
+    lassign [waveform::extent $quick_fall $quick_slew] fall_duration fall_lead
+    set clock_opening [list [list [expr {$start + $rise_lead}] $quick_rise $quick_slew]]
+    set data_opening {}
+    if {$kind eq "hold_rising"} {
+        set clock_opening {}
+    } elseif {$kind eq "setup_rising"} {
+        set clock_fall [expr {$start + $rise_duration + $opening_high + $fall_lead}]
+        set data_rise [expr {$clock_fall - $fall_lead + $fall_duration + $rise_lead}]
+        if {$precharge_time <= $rise_duration - $rise_lead} {
+            error "the precharge time $precharge_time ns ends before the data input's rise"
+        }
+        lappend clock_opening [list $clock_fall $quick_fall $quick_slew]
+        lappend data_opening [list $data_rise $quick_rise $quick_slew]
+        set start [expr {$data_rise + $precharge_time}]
+    } else {
+        set start [expr {$start + $rise_duration + $evaluation_margin}]
     }
 
     if {[string match setup_* $kind]} {
@@ -764,8 +790,10 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     set sources [dict create]
     dict for {name level} $levels {
         set edges {}
-        if {$name eq $clock && $opening ne ""} {
-            lappend edges $opening
+        if {$name eq $clock} {
+            lappend edges {*}$clock_opening
+        } elseif {$name eq $pin} {
+            lappend edges {*}$data_opening
         }
         if {$name eq $fixed} {
             lappend edges [list $at $fixed_row $fixed_slew]

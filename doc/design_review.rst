@@ -253,3 +253,21 @@ This review read the changes to the constraint search and the upset study after 
      - high
      - The study is a ``command`` bench whose every circuit includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and each circuit prints the temperature and supply of its operating point, which the study holds to ``SIGNOFF_TEMP`` and ``SIGNOFF_VDD``.
      - ``session-wrong-temperature`` in ``tests/upset.test`` loads a circuit without the corner's temperature into a real session at ss, which runs at 27 C and must fail, and ``conditions-wrong-temperature`` and ``conditions-wrong-supply`` do the same on printed output. Every circuit line of the ``upset`` bench's log shows 25.00 C and 1.2000 V at tt, and 125.00 C and 1.0800 V at ss.
+
+Faults found after the release gates
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - ``setup_rising`` ran from the operating point, whose endless precharge leaves the inner nodes high, so ``dom_and4_x1``'s ``A`` read 7 to 11 ps short.
+     - high
+     - These runs start after a clocked cycle.
+     - The ``clocked`` row of ``signoff run``.

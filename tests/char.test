@@ -544,6 +544,68 @@ test data-settle-short {the shortened A runs give the delays and slews within 0.
     list $misses [format %.1f [lindex $lengths end-1]] [format %.1f [lindex $lengths end]]
 } -result {{} 56.3 91.3}
 
+# The 50 % crossings (ns) of a constraint run's source before its race, and its level at 0
+proc opening_edges {constraint pin vdd} {
+    set points [dict get $constraint sources $pin]
+    set crossings {}
+    set last ""
+    foreach {time volts} $points {
+        if {$time * 1e9 >= [dict get $constraint from]} {
+            break
+        }
+        if {$last ne "" && ($volts < $vdd / 2) != ([lindex $last 1] < $vdd / 2)} {
+            lassign $last t0 v0
+            lappend crossings [format %.4f [expr {($t0 + ($vdd / 2 - $v0) * ($time - $t0) / ($volts - $v0)) * 1e9}]]
+        }
+        set last [list $time $volts]
+    }
+    return [list [expr {[lindex $points 1] > $vdd / 2}] $crossings]
+}
+
+proc opening_plan {kind} {
+    global corners
+    set corner [spec::corner $corners tt]
+    return [bench::constraint_plan $kind [bench::cell dom_and4_x1] A 0.0186 0.0186 0.001 [committed_drivers $corner] 1.2]
+}
+
+test opening-setup-rising {a setup_rising run clocks the cell once with A low, CLK high 0.3 ns from the end of its rise to the start of its fall, and A rises 1.5 ns before the race starts} -body {
+    set constraint [opening_plan setup_rising]
+    lassign [opening_edges $constraint CLK 1.2] clock_high clock_edges
+    lassign [opening_edges $constraint A 1.2] data_high data_edges
+    set drivers [committed_drivers [spec::corner $corners tt]]
+    lassign [waveform::extent [bench::row $drivers 1 $bench::quick_slew] $bench::quick_slew] rise_duration rise_lead
+    lassign [waveform::extent [bench::row $drivers 0 $bench::quick_slew] $bench::quick_slew] fall_duration fall_lead
+    set high [expr {[lindex $clock_edges 1] - [lindex $clock_edges 0] - ($rise_duration - $rise_lead) - $fall_lead}]
+    list $clock_high [llength $clock_edges] [format %.3f $high] \
+        $data_high [llength $data_edges] [format %.4f [expr {[dict get $constraint from] - [lindex $data_edges 0]}]] \
+        [expr {[lindex $data_edges 0] > [lindex $clock_edges 1]}] [lindex [opening_edges $constraint B 1.2] 0]
+} -result {0 2 0.300 0 1 1.5000 1 1}
+
+test opening-hold-rising {a hold_rising run starts from the operating point with A high and no edge before the race} -body {
+    set constraint [opening_plan hold_rising]
+    list [opening_edges $constraint CLK 1.2] [opening_edges $constraint A 1.2]
+} -result {{0 {}} {1 {}}}
+
+test opening-setup-falling {a setup_falling run opens with CLK rising while A is low} -body {
+    set constraint [opening_plan setup_falling]
+    list [lindex [opening_edges $constraint CLK 1.2] 0] [llength [lindex [opening_edges $constraint CLK 1.2] 1]] \
+        [opening_edges $constraint A 1.2]
+} -result {0 1 {0 {}}}
+
+# The data input's rise must end before the race may start
+test opening-precharge-short {a precharge that ends before the data input's rise has ended is an error} -body {
+    set saved $bench::precharge_time
+    set rise [bench::row [committed_drivers [spec::corner $corners tt]] 1 $bench::quick_slew]
+    lassign [waveform::extent $rise $bench::quick_slew] duration lead
+    set results {}
+    foreach excess {-0.001 0.001} {
+        set bench::precharge_time [expr {$duration - $lead + $excess}]
+        lappend results [catch {opening_plan setup_rising} message] [string match "the precharge time * ns ends before the data input's rise" $message]
+    }
+    set bench::precharge_time $saved
+    set results
+} -result {1 1 0 0}
+
 # The output's measure of a constraint run of a domino gate (dom_and2_x1 unless named) at tt, at the shortest slews, 5 ps to
 # the passing side of the table's value and 5 ps to the failing side: the peak of Y, or its level
 # at the end, in shares of VDD

@@ -3,8 +3,8 @@ namespace import tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
 source [file join $root benches clocked.tcl]
-source [file join $root check kit_reference.tcl]
 set cases [file join $root tests cases clocked]
 set run_folder [file join $root build tests clocked]
 set corners [spec::corners [file join $root signoff isdor.limits.toml]]
@@ -103,5 +103,52 @@ test deck-edges {A rises 2 ns before CLK and falls at the table's offset after i
     }
     set found
 } -result {Va {0.5000 2.5500} Vclk 2.5000 Vb {}}
+
+# ---------------------------------------------------------------- against the characteriser
+
+proc peak {name deck} {
+    set folder [spice::session [file join $::run_folder $name] $deck]
+    set values [spice::values [lindex [spice::run_all [list $folder] 1] 0]]
+    return [spice::value $values $name]
+}
+
+# The bench and the characteriser's own setup_rising run, both with A falling at the committed
+# tt value at the first slews. The characteriser's run, whose inner nodes start from 0 V after
+# its clocked cycle and whose precharge is 0.5 ns shorter, peaks at the 10 % bound or just under
+# it, and the bench's milder start peaks no higher and above half of that.
+test against-characteriser {the bench's peak of Y lies between half the characteriser's and the characteriser's, which lies within 8 % to 10 % of VDD} -body {
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/isdor.toml dom_and4_x1 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "signoff extract failed: $output"
+    }
+    set corner [spec::corner $corners tt]
+    set vdd [dict get $corner vdd]
+    set lib [file join $root lib [spec::lib_name $corner]]
+    lassign [clocked::setup_entry $lib dom_and4_x1 A CLK] value data_slew clock_slew
+    set drivers [waveform::from_liberty $lib]
+    set netlist [char::netlist_path dom_and4_x1]
+    set ports [spec::netlist $netlist dom_and4_x1]
+    set description [bench::cell dom_and4_x1]
+
+    file mkdir $run_folder
+    set header [file join $run_folder header.spice]
+    set out [open $header w]
+    puts $out [spice::header "* models of tt" $corner {}]
+    close $out
+    set deck [clocked::deck $header $netlist $ports $vdd $value $data_slew $clock_slew $drivers]
+    set bench_peak [expr {[peak y_peak $deck] / $vdd}]
+
+    set constraint [bench::constraint_plan setup_rising $description A $data_slew $clock_slew 0.001 $drivers $vdd]
+    set lines [bench::deck_start dom_and4_x1 $corner $netlist $ports $description]
+    lappend lines {*}[bench::constraint_trial c $constraint [expr {$value * 1e-9}]]
+    set characteriser_peak [expr {[peak c_max [bench::deck_end $lines]] / $vdd}]
+
+    puts [format "bench %.4f, characteriser %.4f of VDD at %.2f ps" $bench_peak $characteriser_peak [expr {$value * 1000}]]
+    list [expr {$characteriser_peak > 0.08 && $characteriser_peak <= 0.1}] [expr {$bench_peak <= $characteriser_peak}] \
+        [expr {$bench_peak > $characteriser_peak / 2}]
+} -result {1 1 1}
 
 cleanupTests

@@ -36,10 +36,10 @@ module dom_and2_x1 (CLK, A, B, Y);
         (negedge CLK => (Y : 1'b0)) = 0.0649835;  // falling_edge cell_fall
         (A +=> Y) = 0.0679463;  // cell_rise only
         (B +=> Y) = 0.073565;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.0546562, 0.0788761);
-        $setuphold(negedge CLK, posedge A, 0.0643761, -0.040579);
-        $setuphold(posedge CLK, negedge B, -0.0497502, 0.0738761);
-        $setuphold(negedge CLK, posedge B, 0.0701924, -0.0463305);
+        $setuphold(posedge CLK, negedge A, -0.0523071, 0.0789172);
+        $setuphold(negedge CLK, posedge A, 0.0644172, -0.0404818);
+        $setuphold(posedge CLK, negedge B, -0.0479038, 0.0736672);
+        $setuphold(negedge CLK, posedge B, 0.0701904, -0.0463271);
     endspecify
 endmodule
 `endcelldefine
@@ -64,12 +64,12 @@ module dom_and3_x1 (CLK, A, B, C, Y);
         (A +=> Y) = 0.0874986;  // cell_rise only
         (B +=> Y) = 0.0955411;  // cell_rise only
         (C +=> Y) = 0.100317;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.0747744, 0.110113);
-        $setuphold(negedge CLK, posedge A, 0.084613, -0.0499329);
-        $setuphold(posedge CLK, negedge B, -0.0701563, 0.105363);
-        $setuphold(negedge CLK, posedge B, 0.092613, -0.0581114);
-        $setuphold(posedge CLK, negedge C, -0.0654617, 0.099363);
-        $setuphold(negedge CLK, posedge C, 0.0975398, -0.0628558);
+        $setuphold(posedge CLK, negedge A, -0.0702792, 0.110162);
+        $setuphold(negedge CLK, posedge A, 0.0846617, -0.0501158);
+        $setuphold(posedge CLK, negedge B, -0.0656237, 0.105412);
+        $setuphold(negedge CLK, posedge B, 0.0926617, -0.0581158);
+        $setuphold(posedge CLK, negedge C, -0.0639283, 0.0994117);
+        $setuphold(negedge CLK, posedge C, 0.0975384, -0.0628574);
     endspecify
 endmodule
 `endcelldefine
@@ -96,14 +96,14 @@ module dom_and4_x1 (CLK, A, B, C, D, Y);
         (B +=> Y) = 0.104286;  // cell_rise only
         (C +=> Y) = 0.11363;  // cell_rise only
         (D +=> Y) = 0.119398;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.0918156, 0.133096);
-        $setuphold(negedge CLK, posedge A, 0.0893456, -0.0517148);
-        $setuphold(posedge CLK, negedge B, -0.0857061, 0.124846);
-        $setuphold(negedge CLK, posedge B, 0.102107, -0.0646539);
-        $setuphold(posedge CLK, negedge C, -0.0791842, 0.117346);
-        $setuphold(negedge CLK, posedge C, 0.111415, -0.0740641);
-        $setuphold(posedge CLK, negedge D, -0.071919, 0.107596);
-        $setuphold(negedge CLK, posedge D, 0.117362, -0.0796966);
+        $setuphold(posedge CLK, negedge A, -0.0843755, 0.132946);
+        $setuphold(negedge CLK, posedge A, 0.0894456, -0.0518755);
+        $setuphold(posedge CLK, negedge B, -0.0782776, 0.124946);
+        $setuphold(negedge CLK, posedge B, 0.102106, -0.0646877);
+        $setuphold(posedge CLK, negedge C, -0.0718306, 0.117446);
+        $setuphold(negedge CLK, posedge C, 0.111415, -0.0740587);
+        $setuphold(posedge CLK, negedge D, -0.0717195, 0.107696);
+        $setuphold(negedge CLK, posedge D, 0.117363, -0.079697);
     endspecify
 endmodule
 `endcelldefine
@@ -130,14 +130,14 @@ module dom_ao22_x1 (CLK, A1, A2, B1, B2, Y);
         (A2 +=> Y) = 0.0858582;  // cell_rise only
         (B1 +=> Y) = 0.0790494;  // cell_rise only
         (B2 +=> Y) = 0.0848944;  // cell_rise only
-        $setuphold(posedge CLK, negedge A1, -0.0655179, 0.0959403);
-        $setuphold(negedge CLK, posedge A1, 0.0764403, -0.0445111);
-        $setuphold(posedge CLK, negedge A2, -0.059455, 0.0891903);
-        $setuphold(negedge CLK, posedge A2, 0.0832848, -0.0515076);
-        $setuphold(posedge CLK, negedge B1, -0.0655396, 0.0961903);
-        $setuphold(negedge CLK, posedge B1, 0.0764315, -0.0445215);
-        $setuphold(posedge CLK, negedge B2, -0.0603983, 0.0909403);
-        $setuphold(negedge CLK, posedge B2, 0.0823581, -0.0505315);
+        $setuphold(posedge CLK, negedge A1, -0.0623302, 0.0958292);
+        $setuphold(negedge CLK, posedge A1, 0.0765792, -0.0444854);
+        $setuphold(posedge CLK, negedge A2, -0.0560906, 0.0893292);
+        $setuphold(negedge CLK, posedge A2, 0.0833124, -0.0515098);
+        $setuphold(posedge CLK, negedge B1, -0.0622214, 0.0960792);
+        $setuphold(negedge CLK, posedge B1, 0.0764315, -0.0445259);
+        $setuphold(posedge CLK, negedge B2, -0.0570361, 0.0910792);
+        $setuphold(negedge CLK, posedge B2, 0.0823578, -0.0505291);
     endspecify
 endmodule
 `endcelldefine
@@ -160,10 +160,10 @@ module dom_or2_x1 (CLK, A, B, Y);
         (negedge CLK => (Y : 1'b0)) = 0.0659503;  // falling_edge cell_fall
         (A +=> Y) = 0.0564446;  // cell_rise only
         (B +=> Y) = 0.0566197;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.045184, 0.0620255);
-        $setuphold(negedge CLK, posedge A, 0.0527755, -0.0350816);
-        $setuphold(posedge CLK, negedge B, -0.0449683, 0.0617755);
-        $setuphold(negedge CLK, posedge B, 0.0530223, -0.0352046);
+        $setuphold(posedge CLK, negedge A, -0.0437455, 0.0619184);
+        $setuphold(negedge CLK, posedge A, 0.0529184, -0.0349215);
+        $setuphold(posedge CLK, negedge B, -0.0434601, 0.0616684);
+        $setuphold(negedge CLK, posedge B, 0.0528826, -0.0352226);
     endspecify
 endmodule
 `endcelldefine
@@ -190,14 +190,14 @@ module dom_or4_x1 (CLK, A, B, C, D, Y);
         (B +=> Y) = 0.064617;  // cell_rise only
         (C +=> Y) = 0.06462;  // cell_rise only
         (D +=> Y) = 0.0649461;  // cell_rise only
-        $setuphold(posedge CLK, negedge A, -0.0544331, 0.0723629);
-        $setuphold(negedge CLK, posedge A, 0.0611129, -0.0402106);
-        $setuphold(posedge CLK, negedge B, -0.0553662, 0.0738629);
-        $setuphold(negedge CLK, posedge B, 0.0599303, -0.0392107);
-        $setuphold(posedge CLK, negedge C, -0.0554305, 0.0738629);
-        $setuphold(negedge CLK, posedge C, 0.0601463, -0.0391614);
-        $setuphold(posedge CLK, negedge D, -0.0550309, 0.0736129);
-        $setuphold(negedge CLK, posedge D, 0.0603698, -0.0395473);
+        $setuphold(posedge CLK, negedge A, -0.051864, 0.0724421);
+        $setuphold(negedge CLK, posedge A, 0.0609421, -0.0403247);
+        $setuphold(posedge CLK, negedge B, -0.0528992, 0.0736921);
+        $setuphold(negedge CLK, posedge B, 0.059935, -0.0392076);
+        $setuphold(posedge CLK, negedge C, -0.052979, 0.0739421);
+        $setuphold(negedge CLK, posedge C, 0.060144, -0.0391597);
+        $setuphold(posedge CLK, negedge D, -0.052573, 0.0736921);
+        $setuphold(negedge CLK, posedge D, 0.06037, -0.0395476);
     endspecify
 endmodule
 `endcelldefine

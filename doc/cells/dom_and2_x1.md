@@ -142,7 +142,7 @@ Liberty describes the cell as a latch that is open while `CLK` is high, with the
 | `A`, `B` | `related_pin : "CLK"` | `setup_rising`, `hold_rising` | `fall_constraint` |
 | `A`, `B` | `related_pin : "CLK"` | `setup_falling`, `hold_falling` | `rise_constraint` |
 
-The constraint tables run over the data slew (`index_1`) and the clock slew (`index_2`), on the kit's four constraint slews. Each value is the least offset at which the cell still works, found to 0.25 ps at the lightest load of the grid (1 fF) with the other data input high. The search (see the README) closes a bracket on a margin that is zero where the test in the table below changes its verdict, so the values are those of a bisection on the same test, within its resolution. A setup is measured from the data edge to the `CLK` edge and a hold from the `CLK` edge to the data edge, both at half supply.
+The constraint tables run over the data slew (`index_1`) and the clock slew (`index_2`), on the kit's four constraint slews. Each value is the least offset at which the cell still works, found to 0.25 ps at the lightest load of the grid (1 fF) with the other data input high. A `setup_rising` run starts from a clocked state: `CLK` rises and falls once with the data input low, which discharges the stack's inner nodes, and the data input rises 1.5 ns before the first racing edge starts, so the inner nodes hold only what that precharge gives them, less than after a long precharge, which makes the setup longer. A `hold_rising` run starts from the operating point with `CLK` low and the data input high, the state that a long precharge leaves, in which the inner nodes sit higher and the hold is longer. A run of the falling edge starts with `CLK` rising while the data input is low. The search (see the README) closes a bracket on a margin that is zero where the test in the table below changes its verdict, so the values are those of a bisection on the same test, within its resolution. A setup is measured from the data edge to the `CLK` edge and a hold from the `CLK` edge to the data edge, both at half supply.
 
 | Constraint | Race | The cell works when `Y` |
 |---|---|---|
