@@ -751,21 +751,24 @@ proc bench::constraint_plan {kind description pin data_slew clock_slew load driv
     set quick_fall [row $drivers 0 $quick_slew]
     lassign [waveform::extent $quick_rise $quick_slew] rise_duration rise_lead
     lassign [waveform::extent $quick_fall $quick_slew] fall_duration fall_lead
-    set clock_opening [list [list [expr {$start + $rise_lead}] $quick_rise $quick_slew]]
+    set clock_rise [list [expr {$start + $rise_lead}] $quick_rise $quick_slew]
+    set clock_opening {}
     set data_opening {}
-    if {$kind eq "hold_rising"} {
-        set clock_opening {}
-    } elseif {$kind eq "setup_rising"} {
-        set clock_fall [expr {$start + $rise_duration + $opening_high + $fall_lead}]
-        set data_rise [expr {$clock_fall - $fall_lead + $fall_duration + $rise_lead}]
-        if {$precharge_time <= $rise_duration - $rise_lead} {
-            error "the precharge time $precharge_time ns ends before the data input's rise"
+    switch -- $kind {
+        setup_rising {
+            set clock_fall [expr {$start + $rise_duration + $opening_high + $fall_lead}]
+            set data_rise [expr {$clock_fall - $fall_lead + $fall_duration + $rise_lead}]
+            if {$precharge_time <= $rise_duration - $rise_lead} {
+                error "the precharge time $precharge_time ns ends before the data input's rise"
+            }
+            set clock_opening [list $clock_rise [list $clock_fall $quick_fall $quick_slew]]
+            set data_opening [list [list $data_rise $quick_rise $quick_slew]]
+            set start [expr {$data_rise + $precharge_time}]
         }
-        lappend clock_opening [list $clock_fall $quick_fall $quick_slew]
-        lappend data_opening [list $data_rise $quick_rise $quick_slew]
-        set start [expr {$data_rise + $precharge_time}]
-    } else {
-        set start [expr {$start + $rise_duration + $evaluation_margin}]
+        setup_falling - hold_falling {
+            set clock_opening [list $clock_rise]
+            set start [expr {$start + $rise_duration + $evaluation_margin}]
+        }
     }
 
     if {[string match setup_* $kind]} {

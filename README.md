@@ -89,7 +89,7 @@ The study checks itself as it goes. The injected charge of three pulses must com
 
 ## Characterisation
 
-`char/char.tcl` characterises every drawn cell at the two corners of the locked specification (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C) and writes one Liberty file per corner, in the kit's units and thresholds. It runs ngspice on the netlists that `signoff extract` writes, with the kit's `cornerMOSlv.lib` and a copy of the kit's `.spiceinit` in each run folder under `build/char/`. Each cell at each corner is one ngspice session, which loads the models once and loops over the kit's 7 by 7 grid of input slews and loads. `JOBS` sessions run at once (the core count by default). Each grid run's maximum time step is a tenth of the fastest output edge that any cell of the library gives at the run's load, taken as 10 ps plus 1 ps per fF and capped at the usual 20 ps, so that an edge into 1 fF, which lasts 10 to 35 ps, gets about ten points. With a fixed 20 ps step such edges read up to 4 ps (10 %) slow. `tests/char.test` holds the first entry (18.6 ps, 1 fF) of the delay and transition tables of `inv_x1` and of the `A` and `CLK` arcs of `dom_and2_x1`, at tt and ss, to a run at a 1 ps step within 0.5 ps. Idle runs, whose output does not move, and constraint runs keep the 20 ps step, and the step test does not cover the constraints, whose margins are peaks and end levels of `Y`. On two cores (`JOBS=2`), `char/char.tcl` characterised the nine drawn cells at both corners in 171 s with the fixed step and in 247 s with the present rule, in two runs on the commit that brought the rule in. With the release's six domino gates, thirteen cells in all, the `.ci/run` of the commit that added `dom_and3_x1` and `dom_ao22_x1` characterised both corners in 1183 s on two cores, within the plan's 20 minutes by 17 s, so the next cell needs a faster characteriser first. `build/char/report.txt` gives, for each cell and corner, the grid transients of each table with their mean and longest length, and for each domino cell the transients per constraint value.
+`char/char.tcl` characterises every drawn cell at the two corners of the locked specification (tt at 1.2 V and 25 C, ss at 1.08 V and 125 C) and writes one Liberty file per corner, in the kit's units and thresholds. It runs ngspice on the netlists that `signoff extract` writes, with the kit's `cornerMOSlv.lib` and a copy of the kit's `.spiceinit` in each run folder under `build/char/`. Each cell at each corner is one ngspice session, which loads the models once and loops over the kit's 7 by 7 grid of input slews and loads. `JOBS` sessions run at once (the core count by default). Each grid run's maximum time step is a tenth of the fastest output edge that any cell of the library gives at the run's load, taken as 10 ps plus 1 ps per fF and capped at the usual 20 ps, so that an edge into 1 fF, which lasts 10 to 35 ps, gets about ten points. With a fixed 20 ps step such edges read up to 4 ps (10 %) slow. `tests/char.test` holds the first entry (18.6 ps, 1 fF) of the delay and transition tables of `inv_x1` and of the `A` and `CLK` arcs of `dom_and2_x1`, at tt and ss, to a run at a 1 ps step within 0.5 ps. Idle runs, whose output does not move, and constraint runs keep the 20 ps step, and the step test does not cover the constraints, whose margins are peaks and end levels of `Y`. On two cores (`JOBS=2`), `char/char.tcl` characterised the nine drawn cells at both corners in 171 s with the fixed step and in 247 s with the present rule, in two runs on the commit that brought the rule in. With the release's six domino gates, thirteen cells in all, the `.ci/run` of the commit that added `dom_and3_x1` and `dom_ao22_x1` characterised both corners in 1183 s on two cores. The `.ci/run` of the commit that starts `setup_rising` runs from a clocked cycle took 1333 s, over the plan's 20 minutes, and `signoff/pending` holds that budget, so the next cell needs a faster characteriser first. `build/char/report.txt` gives, for each cell and corner, the grid transients of each table with their mean and longest length, and for each domino cell the transients per constraint value.
 
 A domino cell's constraints are searched in a second session for each corner, which `char/constraints.tcl` drives through a pipe so that each transient is chosen from the ones before it. The margin of a run is zero where the cell's verdict changes (the tests are on the cell pages) and grows with the offset. Where `Y` must stay low, the margin is the log of the bound over the peak of `Y`. Where `Y` must make a full pulse, it is the log of the bound's distance from VDD over the peak's, and for `hold_rising` it is the level of `Y` at the end less 90 % of VDD. On those log scales the peak moves nearly in proportion to the offset near the edge. The end level of `hold_rising` is a step, since the keeper latches `dyn` one way or the other. Each value starts from a prediction out of the values found before it: the plane through its three neighbours in the same table, the extended line at an edge of the table, or the same table of the data pin searched before. The first pin's tables borrow the steps of another constraint until they have a line of their own. A 16 ps bracket around the prediction (64 steps of the 0.25 ps resolution) is widened only while it holds no sign change, and closed to 0.25 ps by regula falsi with Illinois weights, taking a step on the parabola through the last three points where that falls inside the bracket. The step margin of `hold_rising` is bisected. A margin that is flat across a sign change, falls where it should grow, or has no sign change in the table's range stops the characterisation with an error. In the run of the commit that brought the search in, `dom_and2_x1` took 6.16 transients per value at tt and 6.33 at ss (5.70 and 5.94 on its second pin), against 17.3 for the bisection, and its Liberty lay within 0.42 ps (0.34 %) of the bisection's.
 
