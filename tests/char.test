@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
+source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases]
 set run_folder [file join $root build tests char]
 set limits [file join $root signoff isdor.limits.toml]
@@ -20,44 +21,6 @@ proc case_text {name} {
     set text [read $in]
     close $in
     return $text
-}
-
-# The extracted netlists that the ngspice tests run, written once by signoff extract
-proc extracted {args} {
-    global root
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff extract signoff/isdor.toml {*}$args 2>@1} output]
-    cd $here
-    if {$failed} {
-        error "signoff extract failed: $output"
-    }
-}
-
-# The driver waveforms of the committed Liberty of a corner
-proc committed_drivers {corner} {
-    return [waveform::from_liberty [file join $::root lib [spec::lib_name $corner]]]
-}
-
-# One table of a pin of a cell in a Liberty file, as rows of numbers: the first of a timing group
-# of the given type, or the named table of the group related to the given pin
-proc arc_table {path cell pin type {related ""} {table ""}} {
-    set text [kit_reference::read_liberty $path]
-    set body [kit_reference::one_group $text cell $cell "Liberty $path"]
-    set body [kit_reference::one_group $body pin $pin "Liberty $path cell $cell"]
-    set values_pattern [format {\m%s\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(([^)]*)\)} [expr {$table eq "" ? "\\w+" : $table}]]
-    foreach timing [kit_reference::groups $body timing "" "Liberty $path pin $pin"] {
-        if {[regexp [format {timing_type\s*:\s*%s\s*;} $type] $timing]
-                && ($related eq "" || [regexp [format {related_pin\s*:\s*"%s"} $related] $timing])
-                && [regexp $values_pattern $timing -> content]} {
-            set rows {}
-            foreach {-> row} [regexp -all -inline {"([^"]*)"} $content] {
-                lappend rows [lmap word [split $row ,] {expr {double([string trim $word])}}]
-            }
-            return $rows
-        }
-    }
-    error "Liberty $path: pin $pin of $cell has no [string trim "$table $type"] table[expr {$related eq "" ? "" : " from $related"}]"
 }
 
 # ---------------------------------------------------------------- corners, grid and netlists
@@ -547,19 +510,7 @@ test data-settle-short {the shortened A runs give the delays and slews within 0.
 # The 50 % crossings (ns) of a constraint run's source before its race, and its level at 0
 proc opening_edges {constraint pin vdd} {
     set points [dict get $constraint sources $pin]
-    set crossings {}
-    set last ""
-    foreach {time volts} $points {
-        if {$time * 1e9 >= [dict get $constraint from]} {
-            break
-        }
-        if {$last ne "" && ($volts < $vdd / 2) != ([lindex $last 1] < $vdd / 2)} {
-            lassign $last t0 v0
-            lappend crossings [format %.4f [expr {($t0 + ($vdd / 2 - $v0) * ($time - $t0) / ($volts - $v0)) * 1e9}]]
-        }
-        set last [list $time $volts]
-    }
-    return [list [expr {[lindex $points 1] > $vdd / 2}] $crossings]
+    return [list [expr {[lindex $points 1] > $vdd / 2}] [crossings $points $vdd [dict get $constraint from]]]
 }
 
 proc opening_plan {kind} {

@@ -5,27 +5,13 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 source [file join $root benches clocked.tcl]
+source [file join $root tests helpers.tcl]
 set cases [file join $root tests cases clocked]
 set run_folder [file join $root build tests clocked]
 set corners [spec::corners [file join $root signoff isdor.limits.toml]]
 
 proc case {name} {
     return [file join $::cases $name]
-}
-
-# The first setup_rising entry of A of dom_and4_x1, read by the regular-expression reader of
-# the kit comparison rather than by the bench's own
-proc first_setup {path} {
-    set text [kit_reference::read_liberty $path]
-    set body [kit_reference::one_group $text cell dom_and4_x1 "Liberty $path"]
-    set body [kit_reference::one_group $body pin A "Liberty $path cell dom_and4_x1"]
-    foreach timing [kit_reference::groups $body timing "" "Liberty $path pin A"] {
-        if {[regexp {timing_type\s*:\s*setup_rising\s*;} $timing]
-                && [regexp {fall_constraint\s*\(\s*\w*\s*\)\s*\{\s*values\s*\(\s*"([^,"]*)} $timing -> value]} {
-            return [expr {double([string trim $value])}]
-        }
-    }
-    error "Liberty $path: no setup_rising table of A"
 }
 
 # ---------------------------------------------------------------- Liberty
@@ -42,7 +28,7 @@ foreach corner_name {tt ss} {
     test entry-committed-$corner_name "the committed $corner_name Liberty gives the first entry that a second reader finds" -body {
         set path [file join $root lib [spec::lib_name [spec::corner $corners $corner_name]]]
         lassign [clocked::setup_entry $path dom_and4_x1 A CLK] value data_slew clock_slew
-        list [expr {abs($value - [first_setup $path]) < 1e-9}] $data_slew $clock_slew
+        list [expr {abs($value - [lindex [arc_table $path dom_and4_x1 A setup_rising CLK] 0 0]) < 1e-9}] $data_slew $clock_slew
     } -result {1 0.0186 0.0186}
 }
 
@@ -90,16 +76,7 @@ test deck-edges {A rises 2 ns before CLK and falls at the table's offset after i
     set found {}
     foreach name {Va Vclk Vb} {
         regexp -line "^$name \\S+ 0 pwl\\((.*)\\)\$" $text -> points
-        set crossings {}
-        set last ""
-        foreach {time volts} $points {
-            if {$last ne "" && ($volts < 0.6) != ([lindex $last 1] < 0.6)} {
-                lassign $last t0 v0
-                lappend crossings [format %.4f [expr {($t0 + (0.6 - $v0) * ($time - $t0) / ($volts - $v0)) * 1e9}]]
-            }
-            set last [list $time $volts]
-        }
-        lappend found $name $crossings
+        lappend found $name [crossings $points 1.2]
     }
     set found
 } -result {Va {0.5000 2.5500} Vclk 2.5000 Vb {}}
@@ -117,13 +94,7 @@ proc peak {name deck} {
 # its clocked cycle and whose precharge is 0.5 ns shorter, peaks at the 10 % bound or just under
 # it, and the bench's milder start peaks no higher and above half of that.
 test against-characteriser {the bench's peak of Y lies between half the characteriser's and the characteriser's, which lies within 8 % to 10 % of VDD} -body {
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff extract signoff/isdor.toml dom_and4_x1 2>@1} output]
-    cd $here
-    if {$failed} {
-        error "signoff extract failed: $output"
-    }
+    extracted dom_and4_x1
     set corner [spec::corner $corners tt]
     set vdd [dict get $corner vdd]
     set lib [file join $root lib [spec::lib_name $corner]]
